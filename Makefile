@@ -1,0 +1,54 @@
+# Laurel-Balance build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON ?= python3
+CONFIG := signoff/laurel.toml
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists phasegen loop test check clean
+all: netlists phasegen
+
+netlists: $(NETLISTS)
+
+phasegen: build/phasegen/phasegen.spice
+
+# Netlist one leaf cell; xschem writes the top level with its .subckt lines commented out
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/xschem-home/.xschem
+	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory' -o $(abspath build/cells) -N $*.raw.spice $<
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/cells/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+# Synthesise the phase generator and write it as kit cells in SPICE
+build/phasegen/phasegen.json: logic/phasegen.sv logic/synth.tcl
+	@mkdir -p build/phasegen
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/phasegen/synth.log -c logic/synth.tcl
+
+build/phasegen/phasegen.spice: build/phasegen/phasegen.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< $(CELL_SPICE) --top phasegen -o $@
+	@cat build/phasegen/stat.txt | grep -E 'cells|sg13g2_'
+
+# Run the loop at the typical corner
+loop: all
+	signoff sim $(CONFIG) loop --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Build, test and sign off
+check: all test
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Three-input NAND on vs} 0 -300 0 0 0.3 0.3 {}
+T {1.5u for the three NMOS in series} 0 60 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -240 0 0 {name=p1 lab=a}
+C {ipin.sym} -200 -200 0 0 {name=p2 lab=b}
+C {ipin.sym} -200 -160 0 0 {name=p3 lab=c}
+C {opin.sym} -200 -120 0 0 {name=p4 lab=y}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=vs}
+C {iopin.sym} -200 -40 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=lM1d lab=y}
+C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=a}
+C {lab_pin.sym} 20 -30 0 0 {name=lM1s lab=vs}
+C {lab_pin.sym} 20 0 0 0 {name=lM1b lab=vs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=lM2d lab=y}
+C {lab_pin.sym} 180 0 0 0 {name=lM2g lab=b}
+C {lab_pin.sym} 220 -30 0 0 {name=lM2s lab=vs}
+C {lab_pin.sym} 220 0 0 0 {name=lM2b lab=vs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=lM3d lab=y}
+C {lab_pin.sym} 380 0 0 0 {name=lM3g lab=c}
+C {lab_pin.sym} 420 -30 0 0 {name=lM3s lab=vs}
+C {lab_pin.sym} 420 0 0 0 {name=lM3b lab=vs}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M4 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=lM4d lab=y}
+C {lab_pin.sym} 580 0 0 0 {name=lM4g lab=a}
+C {lab_pin.sym} 620 30 0 0 {name=lM4s lab=stack1}
+C {lab_pin.sym} 620 0 0 0 {name=lM4b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M5 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=lM5d lab=stack1}
+C {lab_pin.sym} 780 0 0 0 {name=lM5g lab=b}
+C {lab_pin.sym} 820 30 0 0 {name=lM5s lab=stack2}
+C {lab_pin.sym} 820 0 0 0 {name=lM5b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M6 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=lM6d lab=stack2}
+C {lab_pin.sym} 980 0 0 0 {name=lM6g lab=c}
+C {lab_pin.sym} 1020 30 0 0 {name=lM6s lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=lM6b lab=vss}

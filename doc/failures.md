@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix. Figures come from schematic runs with `signoff sim`.
+
+## OTA
+
+**Spurious operating point in the DC bench.** The operating point converged with inm at 76 kV. An unbounded current-controlled source of 1e10 ohm let Newton settle on a nonphysical point of the PSP model. The bench now sets inm through a bounded source, 0.3·tanh(3e9·i), behind a 1 F filter.
+
+**Current sources and sinks in triode.** The folding nodes sat at 3.15 V, leaving 0.15 V across the PMOS sources, and the sinks at 0.08 V. The cascode-bias diodes were too wide (1.2u/1u). Longer diodes (PMOS 2u/2u, NMOS 1.25u/4u) fixed it at every corner.
+
+**gm above 110 uS when cold.** A 16u/1u input pair gave 82 to 122 uS. The pair sat near weak inversion, where gm/Id goes as 1/T at a fixed bias current. A 20u/2u pair in moderate inversion gives 66 to 100 uS.
+
+**Output error at the top of the range at ff_cold.** The error reached 0.158 mV at 0.8·vs although every gds stayed small. Impact ionisation in the HV NMOS cascode above 2 V of Vds draws substrate current that gds does not show, and it is strongest when cold. Halving the output-branch current to 2.7 uA and drawing the NMOS cascode at L = 2u gives 0.083 mV.
+
+## Output buffer
+
+**Offset of -50 mV at the bottom of the input range.** The bottom mirror (W = 4u) was in triode at 0.11 V. It was widened to 10u, the NMOS cascodes to 4u, and the vcn diode lengthened to 5u. The offset is now -0.8 mV there.
+
+**Summing branch starved.** It carried 5.2 uA instead of 7.5 uA because vcp sat at 2.04 V and put the summing sources in triode. The vcp diode was lengthened from 2u to 4u.
+
+**Quiescent current moving from 21 to 66 uA over the input range.** The branch current jumps by half the NMOS tail when the NMOS pair turns off. Two steering devices (gate vcn) now take that tail into the summing nodes.
+
+**Recovery from the pad kick above 300 ns.** At the ends of the input range only one input pair conducts, so the unity-gain frequency halves (2.3 against 4.6 MHz at tt). Smaller Miller capacitors do not help, because the 40 pF case sets the phase margin. This is still open: a constant-gm input stage is the next step. The loop does not depend on it at tt, where Vout has settled by the end of z.
+
+## Switch network
+
+**Level shifter did not come up in the reset state.** With vdd_logic at 0 V the output settled at 0.82 V. The power-up pull on one latch node left the other floating. Weak cross-coupled NMOS keepers fixed it.
+
+**Bias kicks on ibias.** The current-starved mirrors kicked the shared bias net at every edge and stopped a run with a time step too small on ibias. The delay stages now mirror from a filtered copy of ibias (cell delay_bias).
+
+**rhigh in the bias filter.** The operating point failed at ss_cold with a kit rhigh in the filter. A PMOS 0.3u/10u resistor replaced it.
+
+**zp held for 94 ns.** The hold and settle delays had capacitors that were too large, so si came 119 ns after sl. They were reduced (hold 2.5u by 2.5u, settle 2u by 1u).
+
+**Starved nodes beyond the rails.** The high-impedance nodes of the current-starved stages are kicked by Miller coupling to 3.92 V at vs = 3.6 V, and the level-shifter latch nodes to -0.2 V. This is still open: weak keepers on those nodes are the planned fix.
+
+## Loop and benches
+
+**Time step too small on vs.** With method=gear the loop stopped a few nanoseconds after a clock edge, at a different cycle in every run (reltol 1e-3 and 5e-4, abstol 1e-10, a 2, 5 or 10 ns step, with or without gmin, and with a linear sensor in place of the charge-conserving one). The trapezoidal method at reltol 1e-3 runs every corner, so every loop bench uses it. On-chip decoupling of 10.8 pF on vs and 2.7 pF on vdd_logic was added at the same time, because a real supply sees the pad-charging spikes through its bond wire.
+
+**Simulation rate.** A .tran step of 2 ns caps the internal step and gave more than 8 s of CPU per us of loop time. A 10 ns step lets the edges refine the step where needed and gives about 3 s per us.
+
+**Noise bench read the total noise as a power.** The first noise run gave 7 mV on C3. `onoise_total` in ngspice is already in volts rms, and the bench took its square root a second time.

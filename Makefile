@@ -18,7 +18,7 @@ all: netlists phasegen
 
 netlists: $(NETLISTS)
 
-phasegen: build/phasegen/phasegen.spice
+phasegen: build/cells/phasegen.spice
 
 # Netlist one leaf cell; xschem writes the top level with its .subckt lines commented out
 build/cells/%.spice: cells/%.sch
@@ -33,7 +33,8 @@ build/phasegen/phasegen.json: logic/phasegen.sv logic/synth.tcl
 	@mkdir -p build/phasegen
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/phasegen/synth.log -c logic/synth.tcl
 
-build/phasegen/phasegen.spice: build/phasegen/phasegen.json scripts/logic_spice.py
+build/cells/phasegen.spice: build/phasegen/phasegen.json scripts/logic_spice.py
+	@mkdir -p build/cells
 	$(PYTHON) scripts/logic_spice.py $< $(CELL_SPICE) --top phasegen -o $@
 	@cat build/phasegen/stat.txt | grep -E 'cells|sg13g2_'
 

@@ -10,7 +10,7 @@ vx x 0 {xval}
 
 * preset the hold capacitor near its final value
 .ic v(xdut.h)={(1 + xval)*vdd/2}
-.option reltol=1e-3
+.option method=gear maxord=1 reltol=1e-3
 .nodeset v(ibias)={vdd - 1.2}
 
 .control

@@ -8,7 +8,7 @@ Laurel-Balance output offset at x = 0
 .param xval=0 stray=1 t_release=100n
 vx x 0 {xval}
 .ic v(xdut.h)={vdd/2}
-.option reltol=1e-3
+.option method=gear maxord=1 reltol=1e-3
 .nodeset v(ibias)={vdd - 1.2}
 
 .control

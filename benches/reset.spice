@@ -26,7 +26,7 @@ rbias ibias 0 10meg
 xsensor pad_a pad_b pad_c x sensor stray={stray}
 xdut vs 0 vdd_logic ibias clk rst_n pad_a pad_b pad_c vout laurel
 cload vout 0 20p
-.option reltol=1e-3
+.option method=gear maxord=1 reltol=1e-3
 .nodeset v(ibias)={vdd - 1.2}
 
 .control

@@ -8,7 +8,7 @@ Laurel-Balance supply current
 .param xval=0.4 stray=1 t_release=100n
 vx x 0 {xval}
 .ic v(xdut.h)={(1 + xval)*vdd/2}
-.option reltol=1e-3
+.option method=gear maxord=1 reltol=1e-3
 .nodeset v(ibias)={vdd - 1.2}
 
 .control

@@ -417,14 +417,16 @@ def reset_figures(folder):
     report("reset_field_v", max(max(abs(row[1]), abs(row[2])) for row in rows))
 
 
+# stop time and length of the last transient run of each bench, in us; ngspice's
+# analysis time covers that last run only
 BENCHES = {
     "loop": (25, 25, None),
     "offset": (25, 25, None),
     "supply": (15, 15, None),
-    "drift": (25, 75, drift_figures),
-    "linearity": (25, 175, linearity_figures),
-    "step": (130, 260, step_figures),
-    "startup": (80, 160, startup_figures),
+    "drift": (25, 25, drift_figures),
+    "linearity": (25, 25, linearity_figures),
+    "step": (130, 130, step_figures),
+    "startup": (80, 80, startup_figures),
     "noise": (None, None, noise_figures),
     "reset": (None, None, reset_figures),
 }

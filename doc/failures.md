@@ -36,8 +36,21 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 
 ## Loop and benches
 
-**Time step too small on vs.** With method=gear the loop stopped a few nanoseconds after a clock edge, at a different cycle in every run (reltol 1e-3 and 5e-4, abstol 1e-10, a 2, 5 or 10 ns step, with or without gmin, and with a linear sensor in place of the charge-conserving one). The trapezoidal method at reltol 1e-3 runs every corner, so every loop bench uses it. On-chip decoupling of 10.8 pF on vs and 2.7 pF on vdd_logic was added at the same time, because a real supply sees the pad-charging spikes through its bond wire.
+**Floating stack nodes pumped beyond the rails.** The node between the two series NMOS of the three-input NAND that makes zp climbed cycle after cycle to 10.5 V on a 3.3 V supply, and others went to -0.47 V. With both devices off the node had no DC path, so gate coupling and the junction diode worked as a charge pump. A minimum device now ties each stack node to the gate output while the device below it is off (sw_nand2, sw_nand3, delay_gate).
 
-**Simulation rate.** A .tran step of 2 ns caps the internal step and gave more than 8 s of CPU per us of loop time. A 10 ns step lets the edges refine the step where needed and gives about 3 s per us.
+**Time step too small in the ordering stages (open).** The loop stops with "timestep too small" a few nanoseconds after a clock edge, at a different cycle in every run, with about 1300 Newton iterations at the last time point, so Newton fails at any step size. The operating point fails at ss_cold. Each dump taken at the failure shows a current-starved ramp of the switch network passing the threshold of the driver that it feeds (zx into the z pad driver, sx into the s pad driver, zcx into the zc driver, the hold ramp into its driver). These were tried and only moved the failure:
+
+| Change | Result |
+|---|---|
+| gear or trapezoidal, reltol 1e-3 to 1e-4, abstol, vntol, gmin, rshunt, cshunt, itl4, bypass, KLU | fails at another cycle, or 9 to 18 s of CPU per us |
+| linear sensor, ideal buffer, ideal resistors for rhigh, supply decoupling | fails |
+| MIM in place of MOS capacitors, larger ramp capacitance with more current, mirror and switch swapped | fails later in the run |
+| long-channel receivers after each ramp | the switch network alone runs at ff_cold, but the operating point of the loop fails |
+| ideal bias on the starved mirrors, ideal level-shifter outputs | fails |
+| ideal gate drive of the nine switches | runs at tt and ff_cold (-0.37 and -0.31 mV at x = 0.4) |
+
+So the analog path and the phase generator converge and the ordering stages do not. A diagnostic copy of the kit's HV model with impact ionisation switched off made the switch network alone run at ff_cold, but not the loop at tt, so that is not the whole cause. Slow ramps into the same HV inverters converge in a deck of their own. The loop bench and the short tt benches use backward Euler (gear, maxord=1), which runs at tt and ss_hot at about 18 s of CPU per us of loop time. The longer benches use the trapezoidal method at about 4 s per us and run where it converges. The rows that do not run are listed in signoff/pending. The next step is a redesign of the ordering stages with no current-starved node driving a gate directly.
+
+**Simulation rate.** A .tran step of 2 ns caps the internal step and gave more than 8 s of CPU per us of loop time. A 10 ns step lets the edges refine the step where needed and gives about 3 to 4 s per us with the trapezoidal method. Backward Euler, which the loop bench needs, costs about 18 s per us, so the rate of 3 s per us is not met.
 
 **Noise bench read the total noise as a power.** The first noise run gave 7 mV on C3. `onoise_total` in ngspice is already in volts rms, and the bench took its square root a second time.

@@ -417,18 +417,18 @@ def reset_figures(folder):
     report("reset_field_v", max(max(abs(row[1]), abs(row[2])) for row in rows))
 
 
-# stop time and length of the last transient run of each bench, in us; ngspice's
-# analysis time covers that last run only
+# stop time of the last transient run of each bench, in us; ngspice's analysis
+# time covers that last run only
 BENCHES = {
-    "loop": (25, 25, None),
-    "offset": (25, 25, None),
-    "supply": (15, 15, None),
-    "drift": (25, 25, drift_figures),
-    "linearity": (25, 25, linearity_figures),
-    "step": (130, 130, step_figures),
-    "startup": (80, 80, startup_figures),
-    "noise": (None, None, noise_figures),
-    "reset": (None, None, reset_figures),
+    "loop": (25, None),
+    "offset": (25, None),
+    "supply": (15, None),
+    "drift": (25, drift_figures),
+    "linearity": (25, linearity_figures),
+    "step": (130, step_figures),
+    "startup": (80, startup_figures),
+    "noise": (None, noise_figures),
+    "reset": (None, reset_figures),
 }
 
 
@@ -437,13 +437,13 @@ def main(argv):
         print(f"usage: figures.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    stop, simulated, extra = BENCHES[argv[1]]
+    stop, extra = BENCHES[argv[1]]
     try:
         print(f"figures: {argv[1]} in {folder}", file=sys.stderr)
         if extra:
             extra(folder)
         if stop:
-            post_transient(folder, stop * 1e-6, simulated)
+            post_transient(folder, stop * 1e-6, stop)
     except (BenchError, ValueError, OSError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -39,8 +39,8 @@ foreach level 0 1
   reset
   save v(vout) v(pad_a) v(pad_b) v(xdut.xsw.z) v(xdut.xsw.s)
   tran 10n 7u
-  meas tran field_a find v(pad_a, vout) at=6.99u
-  meas tran field_b find v(pad_b, vout) at=6.99u
+  meas tran field_a find v(pad_a,vout) at=6.99u
+  meas tran field_b find v(pad_b,vout) at=6.99u
   echo "$level $&field_a $&field_b" >> fields.txt
 end
 
@@ -50,8 +50,8 @@ alterparam powerup=1
 reset
 save v(vout) v(pad_a) v(pad_b)
 tran 10n 7u
-meas tran field_a find v(pad_a, vout) at=6.99u
-meas tran field_b find v(pad_b, vout) at=6.99u
+meas tran field_a find v(pad_a,vout) at=6.99u
+meas tran field_b find v(pad_b,vout) at=6.99u
 echo "2 $&field_a $&field_b" >> fields.txt
 .endc
 .end

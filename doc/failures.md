@@ -54,3 +54,5 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Simulation rate.** A .tran step of 2 ns caps the internal step and gave more than 8 s of CPU per us of loop time. A 10 ns step lets the edges refine the step where needed and gives about 3 to 4 s per us with the trapezoidal method. Backward Euler, which the loop bench needs, costs about 18 s per us, so the rate of 3 s per us is not met.
 
 **Noise bench read the total noise as a power.** The first noise run gave 7 mV on C3. `onoise_total` in ngspice is already in volts rms, and the bench took its square root a second time.
+
+**Reset bench measured nothing.** The first whole run gave no reset_field figure at tt and ss_hot although the transient finished. ngspice read `v(pad_a, vout)` in a `meas ... find` as a WHEN clause because of the space. The measures now read `v(pad_a,vout)`.

@@ -55,15 +55,15 @@ In phase z the pads and the sense node N sit at Vout, P is reset to VR and the O
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet). Unless a line says otherwise they come from the whole run `signoff run signoff/laurel.toml` of 2026-12-22 on the work tree of this landing, in which the rows at every corner other than function_typ, offset, offset_drift and supply_current did not run because of a missing netlist path, since mended. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
+All figures below come from the schematic (no layout is drawn yet). They come from the whole run of `.ci/run` on a clean clone of commit 59efe89 on 2026-12-23, which ended SIGNOFF OPEN. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | function_typ, Vout - 1.4·vs/2 at x = 0.4 | ±15 mV | -0.54 mV | | | |
-| function, the same at every corner | ±15 mV | -0.54 mV | no value (1) | -1.58 mV (2) | no value (1) |
+| function, the same at every corner | ±15 mV | -0.54 mV | no value (1) | -1.58 mV | no value (1) |
 | offset at x = 0, 16 mismatch samples | ±6 mV | 0.10 to 0.43 mV in 14 samples, 2 with no value (1) | | | |
 | offset_drift, -40 to 125 C | < 3 mV | 0.11 mV | | | |
-| inl, sensitivity, settling, overshoot, startup | | not run yet (1) | | | |
+| inl, sensitivity, settling, overshoot, startup | | no value (1) | no value (1) | no value (1) | no value (1) |
 | noise, 10 Hz to 1 kHz (estimate) | < 50 uV | 21.6 uV | 18.6 uV | 25.6 uV | 18.9 uV |
 | supply_current, both rails at 3.3 V | < 300 uA | 183 uA | | | |
 | buffer_stability, phase margin | >= 60 deg | 70.3 | 79.7 | 72.6 | 66.3 |
@@ -71,13 +71,12 @@ All figures below come from the schematic (no layout is drawn yet). Unless a lin
 | ota_output_error (own row) | <= 0.15 mV | 0.037 | 0.024 | 0.022 | 0.083 |
 
 (1) ngspice stops with a time step too small in the ordering stages of the switch network, or fails the operating point at ss_cold. The item is listed in signoff/pending.
-(2) From `signoff sim signoff/laurel.toml loop --corner ss_hot` on the same netlists.
 
 The smallest gap between phases at the switch gates was 2.18 ns at tt and 2.10 ns at ss_hot in the loop bench, and the largest voltage between any two saved nets was 3.41 V at tt. With x = 0 the offset at the three temperatures was 0.20, 0.17 and 0.09 mV.
 
 ## Simulation rate and CI time
 
-The loop bench runs with backward Euler (gear, maxord=1), because the trapezoidal method and second-order gear stop in the ordering stages (see "Switch network" in the design failures). On its own at tt it costs 18.0 s of CPU per us of loop time, 6 times the 3 s per us that the plan allows, and 25.7 s per us with eight runs sharing the machine. The trapezoidal method costs about 4 s per us where it converges. The whole run above took 42 minutes on 8 cores.
+The loop bench runs with backward Euler (gear, maxord=1), because the trapezoidal method and second-order gear stop in the ordering stages (see "Switch network" in the design failures). On its own at tt it costs 18.0 s of CPU per us of loop time, 6 times the 3 s per us that the plan allows, and 25.7 s per us with eight runs sharing the machine. The trapezoidal method costs about 4 s per us where it converges. The whole CI run above took 43 minutes on 8 cores, of which the sign-off run took 41.
 
 The phase generator synthesises to 6 kit cells (two sg13g2_dfrbpq_1, sg13g2_nand2b_1, sg13g2_nor2b_1, sg13g2_nor2_1 and sg13g2_tiehi).
 

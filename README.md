@@ -76,7 +76,7 @@ The smallest gap between phases at the switch gates was 2.18 ns at tt and 2.10 n
 
 ## Simulation rate and CI time
 
-The loop bench runs with backward Euler (gear, maxord=1), because the trapezoidal method and second-order gear stop in the ordering stages (see "Switch network" in the design failures). On its own at tt it costs 18.0 s of CPU per us of loop time, 6 times the 3 s per us that the plan allows, and 25.7 s per us with eight runs sharing the machine. The trapezoidal method costs about 4 s per us where it converges. The whole CI run above took 43 minutes on 8 cores, of which the sign-off run took 41.
+The loop bench runs with backward Euler (gear, maxord=1), because the trapezoidal method and second-order gear stop in the ordering stages (see "Switch network" in the design failures). On its own at tt it costs 18.0 s of CPU per us of loop time, 6 times the budget of 3 s per us, and 25.7 s per us with eight runs sharing the machine. The trapezoidal method costs about 4 s per us where it converges. The whole CI run above took 43 minutes on 8 cores, of which the sign-off run took 41.
 
 The phase generator synthesises to 6 kit cells (two sg13g2_dfrbpq_1, sg13g2_nand2b_1, sg13g2_nor2b_1, sg13g2_nor2_1 and sg13g2_tiehi).
 

@@ -235,13 +235,13 @@ def report(name, value, scale=1.0):
     print(f"{name} = {value * scale:.6g}")
 
 
-def post_transient(folder, stop, microseconds):
-    gaps, voltage = transient_checks(folder, stop)
+def post_transient(folder, stop_us):
+    gaps, voltage = transient_checks(folder, stop_us * 1e-6)
     for name, value in gaps.items():
         report(f"gap_{name}_ns", value, 1e9)
     report("min_gap_ns", min(gaps.values()), 1e9)
     report("vmax_device_v", voltage)
-    report("cpu_s_per_us", cpu_seconds(os.path.join(folder, "run.log")) / microseconds)
+    report("cpu_s_per_us", cpu_seconds(os.path.join(folder, "run.log")) / stop_us)
 
 
 def read_rows(path, columns):
@@ -443,7 +443,7 @@ def main(argv):
         if extra:
             extra(folder)
         if stop:
-            post_transient(folder, stop * 1e-6, stop)
+            post_transient(folder, stop)
     except (BenchError, ValueError, OSError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,12 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
 
-CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(CELLS:%=build/cells/%.spice)
+SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
+NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen loop test check clean
-all: netlists phasegen
+.PHONY: all netlists phasegen saves loop test check clean
+all: netlists phasegen saves
 
 netlists: $(NETLISTS)
 
@@ -27,6 +28,17 @@ build/cells/%.spice: cells/%.sch
 		--tcl 'set undo_type memory' -o $(abspath build/cells) -N $*.raw.spice $<
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/cells/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+# List the nets of the switch network that the transient benches save
+saves: build/saves.spice
+
+build/saves.spice: $(NETLISTS) spice/switches.spice spice/laurel.spice scripts/figures.py
+	$(PYTHON) scripts/figures.py saves $(NETLISTS) > $@
+
+# Copy a hand-written leaf cell
+build/cells/%.spice: cells/%.spice
+	@mkdir -p build/cells
+	cp $< $@
 
 # Synthesise the phase generator and write it as kit cells in SPICE
 build/phasegen/phasegen.json: logic/phasegen.sv logic/synth.tcl

@@ -1,13 +1,18 @@
 * Laurel-Balance bench fixture
 
-* supplies through 1 ohm
-vsupply vs_source 0 {vdd}
+.include benches/sensor.spice
+.include spice/switches.spice
+.include spice/laurel.spice
+.include build/saves.spice
+
+* supplies through 1 ohm, ramped from zero over 1 us
+vsupply vs_source 0 pwl(0 0 1u {vdd})
 rsupply vs_source vs 1
-vlogic vl_source 0 {vdd_logic}
+vlogic vl_source 0 pwl(0 0 1u {vdd_logic})
 rlogic vl_source vdd_logic 1
 
-* bias current drawn out of ibias
-ibias ibias 0 10u
+* bias current drawn out of ibias, ramped with the supply
+ibias ibias 0 pwl(0 0 1u 10u)
 rbias ibias 0 10meg
 
 * sensor with its strays, driven by the displacement node x
@@ -16,3 +21,15 @@ xsensor pad_a pad_b pad_c x sensor stray={stray}
 * device and its output load
 xdut vs 0 vdd_logic ibias clk rst_n pad_a pad_b pad_c vout laurel
 cload vout 0 20p
+
+* presets of H (hold share of vs) and M (vs/2), released 200 ns before reset
+* An .ic on H is lost through the drain junction of the PMOS in SH while vs
+* ramps, so each preset is held through a bench switch that opens at 1.4 us.
+vpreset_h preset_h 0 pwl(0 0 1u {hold*vdd})
+spreset_h preset_h xdut.h preset_on 0 preset_switch
+vpreset_m preset_m 0 pwl(0 0 1u {vdd/2})
+spreset_m preset_m xdut.m preset_on 0 preset_switch
+vpreset_on preset_on 0 pwl(0 1 1.4u 1 1.41u 0)
+.model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+.option method=gear reltol=1e-3 cshunt=1e-14

@@ -1,33 +1,24 @@
 Laurel-Balance linearity over x = -0.5 to 0.5
-.include benches/sensor.spice
-.include spice/switches.spice
-.include spice/laurel.spice
 .include benches/fixture.spice
 .include benches/clock.spice
 
-.param xval=0 stray=1 t_release=100n
+.param xval=0 stray=1 hold={(1 + xval)/2}
 vx x 0 {xval}
-.ic v(xdut.h)={(1 + xval)*vdd/2}
-.option reltol=1e-3
-.nodeset v(ibias)={vdd - 1.2}
 
 .control
 set num_threads=1
-shell rm -f points.txt
+set filetype=binary
 
 * seven points, each from its own preset
+let point = 1
 foreach position -0.5 -0.3333333 -0.1666667 0 0.1666667 0.3333333 0.5
   alterparam xval=$position
   reset
-  save v(vout) v(vs) v(xdut.xsw.z) v(xdut.xsw.zc) v(xdut.xsw.za) v(xdut.xsw.zp) v(xdut.xsw.s) v(xdut.xsw.si) v(pad_a) v(pad_b) v(pad_c) v(xdut.o) v(xdut.h) v(xdut.m) v(xdut.p) i(vsupply) i(vlogic)
-  tran 10n 25u
-  meas tran vout_1 find v(vout) at=23.995u
-  meas tran vout_2 find v(vout) at=24.995u
-  meas tran vs_1 find v(vs) at=23.995u
-  meas tran vs_2 find v(vs) at=24.995u
-  echo "$position $&vout_1 $&vout_2 $&vs_1 $&vs_2" >> points.txt
+  tran 10n 26.1u uic
+  write point_{$&point}.raw
+  destroy all
+  let point = point + 1
 end
 rusage time
-wrdata gates.txt v(xdut.xsw.z) v(xdut.xsw.zc) v(xdut.xsw.za) v(xdut.xsw.zp) v(xdut.xsw.s) v(xdut.xsw.si) v(vs) v(pad_a) v(pad_b) v(pad_c) v(vout) v(xdut.o) v(xdut.h) v(xdut.m) v(xdut.p)
 .endc
 .end

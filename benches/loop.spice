@@ -1,31 +1,15 @@
 Laurel-Balance loop at x = 0.4
-.include benches/sensor.spice
-.include spice/switches.spice
-.include spice/laurel.spice
 .include benches/fixture.spice
 .include benches/clock.spice
 
-.param xval=0.4 stray=1 t_release=100n
+.param xval=0.4 stray=1 hold={(1 + xval)/2}
 vx x 0 {xval}
-
-* preset the hold capacitor near its final value
-.ic v(xdut.h)={(1 + xval)*vdd/2}
-.option method=gear maxord=1 reltol=1e-3
-.nodeset v(ibias)={vdd - 1.2}
 
 .control
 set num_threads=1
-save v(vout) v(vs) v(xdut.xsw.z) v(xdut.xsw.zc) v(xdut.xsw.za) v(xdut.xsw.zp) v(xdut.xsw.s) v(xdut.xsw.si) v(pad_a) v(pad_b) v(pad_c) v(xdut.o) v(xdut.h) v(xdut.m) v(xdut.p) i(vsupply) i(vlogic)
-tran 10n 25u
+set filetype=binary
+tran 10n 26.1u uic
+write loop.raw
 rusage time
-wrdata gates.txt v(xdut.xsw.z) v(xdut.xsw.zc) v(xdut.xsw.za) v(xdut.xsw.zp) v(xdut.xsw.s) v(xdut.xsw.si) v(vs) v(pad_a) v(pad_b) v(pad_c) v(vout) v(xdut.o) v(xdut.h) v(xdut.m) v(xdut.p)
-
-* read Vout at the end of phase s of the last two cycles
-meas tran vout_1 find v(vout) at=23.995u
-meas tran vout_2 find v(vout) at=24.995u
-meas tran vs_1 find v(vs) at=23.995u
-meas tran vs_2 find v(vs) at=24.995u
-let vm_error_mv = ((vout_1 + vout_2)/2 - 1.4*(vs_1 + vs_2)/4)*1000
-print vm_error_mv
 .endc
 .end

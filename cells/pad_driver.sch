@@ -5,19 +5,19 @@ V {}
 S {}
 E {}
 T {Tapered driver for a pair of pad switches, enb leads en by one stage} 0 -300 0 0 0.3 0.3 {}
-T {first stage, light load on the gate node} 0 60 0 0 0.2 0.2 {}
+T {first stage at L = 1u into 60 fF, about 1.5 ns, which sets the break-before-make gap} 0 60 0 0 0.2 0.2 {}
 T {4u/2u output stages for about 60 fF of switch gates} 800 60 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -240 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -200 0 0 {name=p2 lab=en}
 C {opin.sym} -200 -160 0 0 {name=p3 lab=enb}
 C {iopin.sym} -200 -120 0 0 {name=p4 lab=vs}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.4u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=lM1d lab=on}
 C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=lM1s lab=vs}
 C {lab_pin.sym} 20 0 0 0 {name=lM1b lab=vs}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=lM2d lab=on}
 C {lab_pin.sym} 180 0 0 0 {name=lM2g lab=in}
 C {lab_pin.sym} 220 30 0 0 {name=lM2s lab=vss}
@@ -52,3 +52,6 @@ C {lab_pin.sym} 1420 -30 0 0 {name=lM8d lab=en}
 C {lab_pin.sym} 1380 0 0 0 {name=lM8g lab=off}
 C {lab_pin.sym} 1420 30 0 0 {name=lM8s lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=lM8b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CDELAY model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=lCDp lab=on}
+C {lab_pin.sym} 1600 30 0 0 {name=lCDm lab=vss}

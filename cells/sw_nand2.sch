@@ -31,9 +31,3 @@ C {lab_pin.sym} 620 -30 0 0 {name=lM4d lab=stack}
 C {lab_pin.sym} 580 0 0 0 {name=lM4g lab=b}
 C {lab_pin.sym} 620 30 0 0 {name=lM4s lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=lM4b lab=vss}
-T {stack tie: the stack follows y while b is low, so it never floats} 800 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M5 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=lM5s lab=y}
-C {lab_pin.sym} 780 0 0 0 {name=lM5g lab=b}
-C {lab_pin.sym} 820 30 0 0 {name=lM5d lab=stack}
-C {lab_pin.sym} 820 0 0 0 {name=lM5b lab=vs}

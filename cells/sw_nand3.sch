@@ -42,14 +42,3 @@ C {lab_pin.sym} 1020 -30 0 0 {name=lM6d lab=stack2}
 C {lab_pin.sym} 980 0 0 0 {name=lM6g lab=c}
 C {lab_pin.sym} 1020 30 0 0 {name=lM6s lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=lM6b lab=vss}
-T {stack ties: each stack node follows y while the device below it is off} 1200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M7 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=lM7s lab=y}
-C {lab_pin.sym} 1180 0 0 0 {name=lM7g lab=b}
-C {lab_pin.sym} 1220 30 0 0 {name=lM7d lab=stack1}
-C {lab_pin.sym} 1220 0 0 0 {name=lM7b lab=vs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=M8 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=lM8s lab=y}
-C {lab_pin.sym} 1380 0 0 0 {name=lM8g lab=c}
-C {lab_pin.sym} 1420 30 0 0 {name=lM8d lab=stack2}
-C {lab_pin.sym} 1420 0 0 0 {name=lM8b lab=vs}

@@ -6,68 +6,188 @@ import os
 import re
 import sys
 
-PERIOD = 1e-6
-READ_BEFORE_EDGE = 5e-9
+import numpy as np
+
+PROJECT_ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 BOLTZMANN = 1.380649e-23
+
+# loop timing
+HALF_PERIOD = 0.5e-6
+SAMPLE_PERIOD = 2e-6
+FIRST_SAMPLE = 2.0e-6
+TIMING_FROM = 4.0e-6
+LOW, HIGH = 0.1, 0.9
+
+# static points and settling
+SETTLED_STEP = 1e-6
+SETTLE_BAND = 1e-3
+GAIN_REGION = (3e-3, 0.3)
+
+# switch network
+TOP_INSTANCE = "xdut vs 0 vdd_logic ibias clk rst_n pad_a pad_b pad_c vout laurel"
+SWITCH_INSTANCE = "xsw"
+SWITCH_PATH = "xdut.xsw"
+GROUND = {"0", "gnd", "vss"}
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos",
+               "rhigh", "rppd", "rsil", "cap_cmim", "cparasitic"}
+GATE_NETS = ("z", "zc", "zr", "za", "zp", "s", "si")
+SUB_PHASES = ("a", "p", "c", "i")
+SWITCHES_ON = {
+    "a": {"z", "zc", "zr", "za"},
+    "p": {"z", "zc", "zr", "zp"},
+    "c": {"s", "zp"},
+    "i": {"s", "si"},
+}
+# break before make: (earlier net, edge, later net, edge) for each sub-phase entered
+EDGE_ORDER = {
+    "p": [("za", "fall", "zp", "rise")],
+    "c": [("zr", "fall", "zc", "fall"), ("zc", "fall", "z", "fall"), ("z", "fall", "s", "rise")],
+    "i": [("zp", "fall", "si", "rise")],
+    "a": [("si", "fall", "s", "fall"), ("s", "fall", "z", "rise"), ("z", "rise", "zc", "rise"),
+          ("z", "rise", "zr", "rise"), ("zc", "rise", "za", "rise")],
+}
+OVERLAP_NETS = ("za", "zp", "si")
 
 
 class BenchError(Exception):
     pass
 
 
-# wrdata tables
-def read_table(path, columns):
-    """Read an ngspice wrdata file of `columns` vectors into (time, [values...])."""
+def progress(message):
+    print(f"figures: {message}", file=sys.stderr)
+
+
+# binary raw files
+def raw_header(handle, path):
+    """Header fields and variable lines of a raw file, read up to Binary:."""
+    fields, names = {}, []
+    while True:
+        line = handle.readline()
+        if not line or len(line) > 4096:
+            raise BenchError(f"{path}: the header does not end in Binary:")
+        try:
+            text = line.decode("ascii").rstrip("\r\n")
+        except UnicodeDecodeError:
+            raise BenchError(f"{path}: the header is not text")
+        if text == "Binary:":
+            return fields, names
+        if text == "Values:":
+            raise BenchError(f"{path} is an ASCII raw file, not a binary one")
+        if "Variables" in fields and text.startswith(("\t", " ")):
+            names.append(text.split())
+            continue
+        key, colon, value = text.partition(":")
+        if not colon:
+            raise BenchError(f"{path}: unreadable header line {text!r}")
+        fields[key.strip()] = value.strip()
+
+
+def read_raw(path):
+    """Time and named vectors of a one-plot binary ngspice raw file."""
     if not os.path.exists(path):
         raise BenchError(f"{path} is missing")
-    times, values = [], [[] for _ in range(columns)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * columns:
-                raise BenchError(f"{path}:{number}: expected {2 * columns} fields, found {len(fields)}")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}")
-            times.append(numbers[0])
-            for index in range(columns):
-                values[index].append(numbers[2 * index + 1])
-    if len(times) < 2:
-        raise BenchError(f"{path} holds no waveform")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
+    with open(path, "rb") as handle:
+        fields, names = raw_header(handle, path)
+        data = handle.read()
+
+    # check the layout
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: the header lacks the number of variables or points")
+    flags = fields.get("Flags", "")
+    if "complex" in flags or "real" not in flags:
+        raise BenchError(f"{path}: expected real data, found flags {flags!r}")
+    if len(names) != count or any(len(entry) < 3 or entry[0] != str(index) for index, entry in enumerate(names)):
+        raise BenchError(f"{path}: the variable list does not match No. Variables = {count}")
+    if names[0][1].lower() != "time":
+        raise BenchError(f"{path}: the first variable is {names[0][1]}, not time")
+    if points < 2:
+        raise BenchError(f"{path} holds {points} points")
+    expected = 8 * count * points
+    if len(data) != expected:
+        raise BenchError(f"{path}: {len(data)} bytes of data where {count} variables of {points} points need "
+                         f"{expected} (truncated, or more than one plot)")
+
+    # split into vectors
+    table = np.ascontiguousarray(np.frombuffer(data, dtype="<f8").reshape(points, count).T)
+    del data
+    if not np.isfinite(table).all():
+        raise BenchError(f"{path} holds values that are not finite")
+    time = table[0]
+    if np.any(np.diff(time) < 0):
         raise BenchError(f"{path}: time is not monotonic")
-    return times, values
+
+    # name node voltages without v()
+    vectors = {}
+    for index, (_, name, kind, *_) in enumerate(names[1:], 1):
+        name = name.lower()
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and match:
+            name = match.group(1)
+        if name in vectors:
+            raise BenchError(f"{path}: vector {name} appears twice")
+        vectors[name] = table[index]
+    return time, vectors
 
 
-def interpolate(times, values, when):
-    if when < times[0] or when > times[-1]:
-        raise BenchError(f"t = {when:.4g} s lies outside the waveform")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span == 0:
-        return values[low]
-    share = (when - times[low]) / span
-    return values[low] + share * (values[high] - values[low])
+def node_voltage(vectors, node, length):
+    if node in GROUND:
+        return np.zeros(length)
+    if node not in vectors:
+        raise BenchError(f"no vector for node {node}")
+    return vectors[node]
 
 
-def end_of_s_samples(times, values, period=PERIOD):
-    """Output read just before each rising clock edge, the end of phase s."""
-    samples = []
-    cycle = 1
-    while cycle * period - READ_BEFORE_EDGE <= times[-1]:
-        when = cycle * period - READ_BEFORE_EDGE
-        samples.append((when, interpolate(times, values, when)))
-        cycle += 1
-    return samples
+# level crossings
+def crossings(time, difference, rising):
+    """Interpolated times where `difference` passes through zero in one direction."""
+    below = difference < 0
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    before, after = difference[index], difference[index + 1]
+    share = before / (before - after)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+# end-of-i samples
+def end_of_i_samples(time, vectors):
+    """Vout and vs where each falling edge of si starts, one per sample."""
+    supply = node_voltage(vectors, "vs", len(time))
+    si = node_voltage(vectors, f"{SWITCH_PATH}.si", len(time))
+    vout = node_voltage(vectors, "vout", len(time))
+    when = crossings(time, si - HIGH * supply, rising=False)
+    when = when[when >= FIRST_SAMPLE]
+    if len(when) < 3:
+        raise BenchError(f"only {len(when)} falling edges of si after {FIRST_SAMPLE * 1e6:g} us")
+    spacing = np.diff(when)
+    odd = np.nonzero(np.abs(spacing - SAMPLE_PERIOD) > HALF_PERIOD / 2)[0]
+    if len(odd):
+        raise BenchError(f"si falls {spacing[odd[0]] * 1e6:.3f} us after its edge at {when[odd[0]] * 1e6:.3f} us, "
+                         f"not once per {SAMPLE_PERIOD * 1e6:g} us sample")
+    return when, np.interp(when, time, vout), np.interp(when, time, supply)
+
+
+def geometric_limit(values):
+    """Limit of the last three samples, read as a geometric sequence."""
+    if len(values) < 3:
+        raise BenchError("a static point needs three samples")
+    first, second, third = (float(value) for value in values[-3:])
+    earlier, later = second - first, third - second
+    if abs(earlier) < SETTLED_STEP and abs(later) < SETTLED_STEP:
+        return third
+    if abs(later) >= abs(earlier):
+        raise BenchError(f"the samples do not converge: step {later * 1e6:.3g} uV after {earlier * 1e6:.3g} uV")
+    return third - later ** 2 / (later - earlier)
+
+
+def static_error(samples, x):
+    """Limit of Vout minus (1 + x) vs/2, with vs at the last sample."""
+    _, vouts, supplies = samples
+    return geometric_limit(vouts) - (1 + x) * supplies[-1] / 2
 
 
 # linearity
@@ -91,46 +211,459 @@ def linearity(xs, vouts, span):
     return 100 * worst / span, 100 * (slope / span - 1)
 
 
-# step response
-def settling(samples, t_step, start, final, band_share):
-    """Settling time after t_step to within band_share of the step, and overshoot in % of the step."""
-    step = final - start
-    if step == 0:
-        raise BenchError("the step has no size")
-    after = [(when, value) for when, value in samples if when > t_step]
+# settling
+def settle_time(times, values, final, band, since):
+    """Time from `since` until every later sample lies within band of final."""
+    after = [(when, value) for when, value in zip(times, values) if when > since]
     if not after:
-        raise BenchError("no sample follows the step")
-    band = abs(step) * band_share
-    last_out = t_step
-    for when, value in after:
-        if abs(value - final) > band:
-            last_out = when
-    if last_out == after[-1][0]:
-        raise BenchError("the output never settled within the run")
-    overshoot = max(0.0, max((value - final) / step for _, value in after))
-    return (last_out - t_step), 100 * overshoot
+        raise BenchError(f"no sample after {since * 1e6:g} us")
+    outside = [index for index, (_, value) in enumerate(after) if abs(value - final) > band]
+    if outside and outside[-1] == len(after) - 1:
+        raise BenchError(f"the run ends unsettled, {abs(after[-1][1] - final) * 1e3:.3g} mV from its final value "
+                         f"against a band of {band * 1e3:.3g} mV")
+    entry = outside[-1] + 1 if outside else 0
+    return after[entry][0] - since
 
 
-# phase gaps
-def crossings(times, values, level, rising):
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
+def overshoot(values, start, final):
+    """Largest excursion beyond final, in % of the step."""
+    step = final - start
+    return 100 * max(0.0, max((value - final) / step for value in values))
 
 
-def gap(times, falling, rising, level, window):
-    """Time from `falling` dropping through level to `rising` rising through it, inside window."""
-    start, stop = window
-    falls = [when for when in crossings(times, falling, level, False) if start <= when < stop]
-    rises = [when for when in crossings(times, rising, level, True) if start <= when < stop]
-    if not falls or not rises:
-        raise BenchError("an edge is missing in the window")
-    fall, rise = falls[0], rises[0]
-    return rise - fall
+def loop_gain(values, start, final, region=GAIN_REGION):
+    """Per-sample loop gain k from the ratio of successive errors, fitted over the linear region."""
+    errors = (np.asarray(values, dtype=float) - final) / (final - start)
+    inside = (np.abs(errors) >= region[0]) & (np.abs(errors) <= region[1])
+    pairs = inside[:-1] & inside[1:]
+    if not pairs.any():
+        raise BenchError(f"no two successive samples with errors between {region[0] * 100:g} and "
+                         f"{region[1] * 100:g} % of the step")
+    earlier, later = errors[:-1][pairs], errors[1:][pairs]
+    return 1 - float(np.sum(earlier * later) / np.sum(earlier ** 2))
+
+
+def step_response(samples, t_step, x_after):
+    """Settling time, overshoot, loop gain and final error of one step run."""
+    times, vouts, supplies = samples
+    before = times < t_step
+    if not before.any():
+        raise BenchError("no sample before the step")
+    start = float(vouts[before][-1])
+    final = geometric_limit(vouts)
+    if abs(final - start) < SETTLED_STEP:
+        raise BenchError("the step has no size")
+    after = ~before
+    band = SETTLE_BAND * abs(final - start)
+    return {
+        "settle": settle_time(times[after], vouts[after], final, band, t_step),
+        "overshoot": overshoot(vouts[after], start, final),
+        "k": loop_gain(vouts[after], start, final),
+        "error": final - (1 + x_after) * supplies[-1] / 2,
+    }
+
+
+def startup_time(samples, t_release):
+    times, vouts, supplies = samples
+    final = geometric_limit(vouts)
+    return settle_time(times, vouts, final, SETTLE_BAND * supplies[-1] / 2, t_release)
+
+
+# gate timing
+def gate_edges(time, values, supply):
+    """Edges as (kind, start, completion): a rise runs from 10 % to 90 % of vs, a fall from 90 % to 10 %."""
+    low, high = values - LOW * supply, values - HIGH * supply
+    events = sorted(
+        [(when, 0, "low_up") for when in crossings(time, low, True)]
+        + [(when, 1, "high_up") for when in crossings(time, high, True)]
+        + [(when, 0, "high_down") for when in crossings(time, high, False)]
+        + [(when, 1, "low_down") for when in crossings(time, low, False)])
+    edges, rise_start, fall_start = [], None, None
+    for when, _, event in events:
+        if event == "low_up":
+            rise_start = when
+        elif event == "high_down":
+            fall_start = when
+        elif event == "high_up":
+            if rise_start is not None:
+                edges.append(("rise", rise_start, when))
+            rise_start = fall_start = None
+        else:
+            if fall_start is not None:
+                edges.append(("fall", fall_start, when))
+            rise_start = fall_start = None
+    return edges
+
+
+def pulse_widths(time, values, supply):
+    """High pulses from rise to fall through 10 % of vs, low pulses from fall to rise through 90 %."""
+    widths = []
+    for level, first, second in ((LOW, True, False), (HIGH, False, True)):
+        difference = values - level * supply
+        begins, ends = crossings(time, difference, first), crossings(time, difference, second)
+        following = np.searchsorted(ends, begins, side="right")
+        complete = following < len(ends)
+        widths.extend(ends[following[complete]] - begins[complete])
+    return widths
+
+
+def above_intervals(time, values, supply):
+    difference = values - LOW * supply
+    ups, downs = list(crossings(time, difference, True)), list(crossings(time, difference, False))
+    if difference[0] >= 0:
+        ups.insert(0, time[0])
+    if len(downs) < len(ups):
+        downs.append(time[-1])
+    return list(zip(ups, downs))
+
+
+def longest_overlap(first, second):
+    longest, one, two = 0.0, 0, 0
+    while one < len(first) and two < len(second):
+        start = max(first[one][0], second[two][0])
+        stop = min(first[one][1], second[two][1])
+        longest = max(longest, stop - start)
+        if first[one][1] < second[two][1]:
+            one += 1
+        else:
+            two += 1
+    return longest
+
+
+def expected_edges(phase):
+    previous = SUB_PHASES[SUB_PHASES.index(phase) - 1]
+    rises = SWITCHES_ON[phase] - SWITCHES_ON[previous]
+    falls = SWITCHES_ON[previous] - SWITCHES_ON[phase]
+    return [(net, "rise") for net in sorted(rises)] + [(net, "fall") for net in sorted(falls)]
+
+
+def transition(edges, clock):
+    """Sub-phase entered at a clock edge, and (start, completion) of each edge it expects."""
+    phase = SUB_PHASES[round((clock - FIRST_SAMPLE) / HALF_PERIOD) % len(SUB_PHASES)]
+    found = {}
+    for net, kind in expected_edges(phase):
+        inside = [(start, done) for edge, start, done in edges[net]
+                  if edge == kind and clock <= start < clock + HALF_PERIOD]
+        if not inside:
+            raise BenchError(f"no {kind} of {net} after the clock edge at {clock * 1e6:.2f} us "
+                             f"(entering sub-phase {phase})")
+        found[net, kind] = (min(start for start, _ in inside), max(done for _, done in inside))
+    return phase, found
+
+
+def gate_timing(time, gates, supply):
+    """Break-before-make gaps, transition spans, shortest pulse and largest overlap from TIMING_FROM on."""
+    keep = time >= TIMING_FROM
+    if keep.sum() < 2:
+        raise BenchError(f"the run ends before {TIMING_FROM * 1e6:g} us")
+    time, supply = time[keep], supply[keep]
+    gates = {net: values[keep] for net, values in gates.items()}
+
+    # find pulses and overlaps
+    pulses = [width for net in GATE_NETS for width in pulse_widths(time, gates[net], supply)]
+    if not pulses:
+        raise BenchError("no complete pulse on any gate net")
+    intervals = {net: above_intervals(time, gates[net], supply) for net in OVERLAP_NETS}
+    overlap = max(longest_overlap(intervals[first], intervals[second])
+                  for index, first in enumerate(OVERLAP_NETS) for second in OVERLAP_NETS[index + 1:])
+
+    # time each transition
+    edges = {net: gate_edges(time, gates[net], supply) for net in GATE_NETS}
+    count = int(math.floor((time[-1] - TIMING_FROM) / HALF_PERIOD + 1e-6))
+    if count < 1:
+        raise BenchError("no whole sub-phase after the first sample")
+    gaps, spans = {}, []
+    for number in range(count):
+        phase, found = transition(edges, TIMING_FROM + number * HALF_PERIOD)
+        spans.append(max(done for _, done in found.values()) - min(start for start, _ in found.values()))
+        for earlier, earlier_edge, later, later_edge in EDGE_ORDER[phase]:
+            name = f"{earlier}_{earlier_edge}_{later}_{later_edge}"
+            gap = found[later, later_edge][0] - found[earlier, earlier_edge][1]
+            gaps[name] = min(gaps.get(name, math.inf), gap)
+    return {"gaps": gaps, "edge": max(spans), "pulse": min(pulses), "overlap": overlap}
+
+
+def merge_timing(timings):
+    gaps = {}
+    for timing in timings:
+        for name, gap in timing["gaps"].items():
+            gaps[name] = min(gaps.get(name, math.inf), gap)
+    return {
+        "gaps": gaps,
+        "edge": max(timing["edge"] for timing in timings),
+        "pulse": min(timing["pulse"] for timing in timings),
+        "overlap": max(timing["overlap"] for timing in timings),
+    }
+
+
+# netlists
+def spice_lines(path):
+    """Logical lines of a SPICE file, lower case, comments dropped and continuations joined."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = re.split(r"\s[$;]", raw.rstrip("\n"), maxsplit=1)[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                if not lines:
+                    raise BenchError(f"{path}: continuation line with nothing to continue")
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", re.sub(r"\{[^}]*\}", lambda match: match.group(0).replace(" ", ""), line))
+            for line in lines]
+
+
+def read_subckts(paths):
+    """Subcircuits of several files as name -> (ports, element lines)."""
+    subckts, current = {}, None
+    for path in paths:
+        for line in spice_lines(path):
+            words = line.split()
+            if words[0] == ".subckt":
+                if len(words) < 2:
+                    raise BenchError(f"{path}: .subckt without a name")
+                ports = []
+                for word in words[2:]:
+                    if "=" in word or word == "params:":
+                        break
+                    ports.append(word)
+                current = (words[1], ports, [])
+                # keep the first definition, as ngspice does
+                if words[1] in subckts:
+                    progress(f"{path}: {words[1]} is defined again, the second definition is ignored")
+                else:
+                    subckts[words[1]] = current[1:]
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and not words[0].startswith("."):
+                current[2].append(words)
+    return subckts
+
+
+def element_terminals(words):
+    """(terminal nodes, model) of an element line, model None for a primitive."""
+    letter = words[0][0]
+    if letter == "x":
+        names = [word for word in words[1:] if "=" not in word and word != "params:"]
+        if len(names) < 2:
+            raise BenchError(f"cannot read the subcircuit call {' '.join(words)}")
+        return names[:-1], names[-1]
+    if letter in "rcld":
+        return words[1:3], None
+    if letter == "m":
+        return words[1:5], None
+    if letter in "vibefghk":
+        return [], None
+    raise BenchError(f"cannot tell the terminals of {words[0]}")
+
+
+def local_net(mapping, path, node):
+    """Net of a node inside instance `path`: a port's net in the parent, or the node under the path."""
+    if node in ("0", "gnd"):
+        return "0"
+    return mapping.get(node, f"{path}.{node}")
+
+
+def flatten(subckts, model, path, nets, devices):
+    """Append (device, nets) for every kit device and primitive below instance `path` of `model`."""
+    if model not in subckts:
+        raise BenchError(f"no subcircuit {model} for {path}")
+    ports, elements = subckts[model]
+    if len(ports) != len(nets):
+        raise BenchError(f"{path} has {len(nets)} nodes where {model} has {len(ports)} ports")
+    mapping = dict(zip(ports, nets))
+    for words in elements:
+        terminals, inner = element_terminals(words)
+        name = f"{path}.{words[0]}"
+        terminal_nets = [local_net(mapping, path, node) for node in terminals]
+        if inner is None:
+            if terminals:
+                devices.append((name, terminal_nets))
+        elif inner in subckts:
+            flatten(subckts, inner, name, terminal_nets, devices)
+        elif inner in KIT_DEVICES:
+            devices.append((name, terminal_nets))
+        else:
+            raise BenchError(f"{name} calls {inner}, which is neither a kit device nor a known subcircuit")
+    return devices
+
+
+def switch_devices(folder, root=None, cell_paths=None):
+    """Devices under xdut.xsw with the nets of their terminals, named as ngspice names them."""
+    root = root or PROJECT_ROOT
+    cell_paths = cell_paths or [os.path.join(folder, "cells.spice")]
+    subckts = read_subckts(list(cell_paths) + [os.path.join(root, "spice", "switches.spice"),
+                                               os.path.join(root, "spice", "laurel.spice")])
+    top = TOP_INSTANCE.split()
+    top_nets = ["0" if node in GROUND else node for node in top[1:-1]]
+    model = top[-1]
+    if model not in subckts:
+        raise BenchError(f"no subcircuit {model}")
+    ports, elements = subckts[model]
+    if len(ports) != len(top_nets):
+        raise BenchError(f"{top[0]} has {len(top_nets)} nodes where {model} has {len(ports)} ports")
+    mapping = dict(zip(ports, top_nets))
+    for words in elements:
+        if words[0] == SWITCH_INSTANCE:
+            nodes, inner = element_terminals(words)
+            nets = [local_net(mapping, top[0], node) for node in nodes]
+            devices = flatten(subckts, inner, f"{top[0]}.{SWITCH_INSTANCE}", nets, [])
+            if not devices:
+                raise BenchError(f"{SWITCH_PATH} holds no device")
+            return devices
+    raise BenchError(f"{model} has no instance {SWITCH_INSTANCE}")
+
+
+# device voltage
+def device_stress(time, vectors, devices):
+    """Largest terminal-pair voltage of any device, and largest excursion of a switch-network node beyond the rails."""
+    length = len(time)
+    supply = node_voltage(vectors, "vs", length)
+    worst = (-math.inf, None, None)
+    for name, nets in devices:
+        stack = np.vstack([node_voltage(vectors, net, length) for net in sorted(set(nets))])
+        spread = stack.max(axis=0) - stack.min(axis=0)
+        index = int(np.argmax(spread))
+        if spread[index] > worst[0]:
+            worst = (float(spread[index]), name, float(time[index]))
+
+    excess = (-math.inf, None, None)
+    nodes = sorted({net for _, nets in devices for net in nets if net.startswith(SWITCH_PATH + ".")})
+    for node in nodes:
+        values = node_voltage(vectors, node, length)
+        beyond = np.maximum(values - supply, -values)
+        index = int(np.argmax(beyond))
+        if beyond[index] > excess[0]:
+            excess = (float(beyond[index]), node, float(time[index]))
+    if excess[1] is None:
+        raise BenchError(f"no node under {SWITCH_PATH}")
+    return {"vmax": worst, "excess": excess}
+
+
+def merge_stress(stresses):
+    return {key: max((stress[key] for stress in stresses), key=lambda entry: entry[0]) for key in ("vmax", "excess")}
+
+
+# one transient run
+def summarize_run(path, devices, sampled):
+    """Samples, gate timing and device voltages of one raw file."""
+    time, vectors = read_raw(path)
+    progress(f"{os.path.basename(path)}: {len(vectors)} vectors, {len(time)} points to {time[-1] * 1e6:.2f} us")
+    supply = node_voltage(vectors, "vs", len(time))
+    gates = {net: node_voltage(vectors, f"{SWITCH_PATH}.{net}", len(time)) for net in GATE_NETS}
+    return {
+        "end": float(time[-1]),
+        "samples": end_of_i_samples(time, vectors) if sampled else None,
+        "timing": gate_timing(time, gates, supply),
+        "stress": device_stress(time, vectors, devices),
+    }
+
+
+def check_finished(log_path):
+    """Fail on a run that ngspice gave up, as its raw file still looks whole."""
+    if not os.path.exists(log_path):
+        raise BenchError(f"{log_path} is missing")
+    with open(log_path) as handle:
+        text = handle.read()
+    if re.search(r"simulation\(s\) aborted", text):
+        reason = re.search(r"^.*too small.*$", text, re.MULTILINE)
+        raise BenchError(f"ngspice aborted a run{': ' + reason.group(0).strip() if reason else ''}")
+
+
+def cpu_seconds(log_path):
+    """Last analysis time that `rusage time` wrote to the log."""
+    if not os.path.exists(log_path):
+        raise BenchError(f"{log_path} is missing")
+    with open(log_path) as handle:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise BenchError(f"{log_path} has no analysis time")
+    return float(found[-1])
+
+
+def transient_figures(bench, runs, folder):
+    timing = merge_timing([run["timing"] for run in runs.values()])
+    stress = merge_stress([run["stress"] for run in runs.values()])
+    figures = {f"gap_{name}_ns": gap * 1e9 for name, gap in timing["gaps"].items()}
+    figures["min_gap_ns"] = min(timing["gaps"].values()) * 1e9
+    figures["edge_ns"] = timing["edge"] * 1e9
+    figures["pulse_ns"] = timing["pulse"] * 1e9
+    figures["overlap_ns"] = timing["overlap"] * 1e9
+
+    voltage, device, when = stress["vmax"]
+    progress(f"largest device voltage {voltage:.3f} V across {device} at {when * 1e6:.3f} us")
+    excess, node, when = stress["excess"]
+    progress(f"largest rail excess {excess:.3f} V at {node} at {when * 1e6:.3f} us")
+    figures["vmax_device_v"] = voltage
+    figures["rail_excess_v"] = excess
+
+    last = bench["runs"][-1][0]
+    figures["cpu_s_per_us"] = cpu_seconds(os.path.join(folder, "run.log")) / (runs[last]["end"] * 1e6)
+    return figures
+
+
+# bench figures
+def loop_figures(bench, runs):
+    (name, x), = bench["runs"]
+    return {"vm_error_mv": static_error(runs[name]["samples"], x) * 1e3}
+
+
+def offset_figures(bench, runs):
+    (name, x), = bench["runs"]
+    return {"offset_mv": static_error(runs[name]["samples"], x) * 1e3}
+
+
+def drift_figures(bench, runs):
+    figures = {}
+    for name, x in bench["runs"]:
+        figures[f"offset_{name.split('_', 1)[1]}c_mv"] = static_error(runs[name]["samples"], x) * 1e3
+    offsets = list(figures.values())
+    figures["drift_mv"] = max(offsets) - min(offsets)
+    return figures
+
+
+def linearity_figures(bench, runs):
+    xs, vouts, supplies = [], [], []
+    for name, x in bench["runs"]:
+        _, values, supply = runs[name]["samples"]
+        xs.append(x)
+        vouts.append(geometric_limit(values))
+        supplies.append(supply[-1])
+    inl, gain = linearity(xs, vouts, sum(supplies) / len(supplies) / 2)
+    return {"inl_pct": inl, "gain_error_pct": gain}
+
+
+def step_figures(bench, runs):
+    figures, settles, overshoots = {}, [], []
+    for name, x in bench["runs"]:
+        strays = name.split("_", 1)[1]
+        response = step_response(runs[name]["samples"], bench["t_step"], x)
+        figures[f"settle_strays{strays}_us"] = response["settle"] * 1e6
+        figures[f"overshoot_strays{strays}_pct"] = response["overshoot"]
+        figures[f"k_strays{strays}"] = response["k"]
+        figures[f"final_error_strays{strays}_mv"] = response["error"] * 1e3
+        settles.append(response["settle"])
+        overshoots.append(response["overshoot"])
+    figures["settle_us"] = max(settles) * 1e6
+    figures["overshoot_pct"] = max(overshoots)
+    return figures
+
+
+def startup_figures(bench, runs):
+    figures, starts = {}, []
+    for name, x in bench["runs"]:
+        rail = name.split("_", 1)[1]
+        samples = runs[name]["samples"]
+        start = startup_time(samples, bench["t_release"])
+        figures[f"start_rail{rail}_us"] = start * 1e6
+        figures[f"final_error_rail{rail}_mv"] = static_error(samples, x) * 1e3
+        starts.append(start)
+    figures["start_us"] = max(starts) * 1e6
+    return figures
 
 
 # sampled noise
@@ -163,87 +696,6 @@ def log_values(path, names):
     return found
 
 
-# phase order over one period from the rising clk edge: (earlier, edge, later, edge)
-PHASE_ORDER = [
-    ("si", "fall", "s", "fall"),
-    ("s", "fall", "z", "rise"),
-    ("z", "rise", "zc", "rise"),
-    ("zc", "rise", "za", "rise"),
-    ("za", "fall", "zc", "fall"),
-    ("zc", "fall", "z", "fall"),
-    ("z", "fall", "zp", "rise"),
-    ("zp", "rise", "s", "rise"),
-    ("zp", "fall", "si", "rise"),
-]
-GATE_NETS = ["z", "zc", "za", "zp", "s", "si"]
-
-
-def edge_time(times, values, low, high, edge, window, completes, near=None):
-    """An edge starts at 10 % of the swing (rise) or 90 % (fall) and completes at the other."""
-    if edge == "rise":
-        level, rising = (high if completes else low), True
-    else:
-        level, rising = (low if completes else high), False
-    start, stop = window
-    found = [when for when in crossings(times, values, level, rising) if start <= when < stop]
-    if not found:
-        raise BenchError(f"no {edge} edge in the window")
-    if near is not None:
-        return min(found, key=lambda when: abs(when - near))
-    return found[0]
-
-
-def phase_gaps(times, gates, supply, window, order=PHASE_ORDER):
-    """Each ordered pair: start of the later edge minus completion of the earlier one."""
-    low, high = 0.1 * supply, 0.9 * supply
-    gaps = {}
-    for earlier, earlier_edge, later, later_edge in order:
-        done = edge_time(times, gates[earlier], low, high, earlier_edge, window, True)
-        begun = edge_time(times, gates[later], low, high, later_edge, window, False, near=done)
-        gaps[f"{earlier}_{earlier_edge}_{later}_{later_edge}"] = begun - done
-    return gaps
-
-
-def device_voltage(columns):
-    """Largest difference between any two saved nets over the run, with ground included."""
-    top = max(max(values) for values in columns)
-    bottom = min(0.0, min(min(values) for values in columns))
-    return top - bottom
-
-
-def cpu_seconds(log_path):
-    with open(log_path) as handle:
-        text = handle.read()
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not match:
-        raise BenchError(f"{log_path} has no analysis time")
-    return float(match.group(1))
-
-
-def transient_checks(folder, stop, supply_name="vs"):
-    """Smallest phase gap over the last period and largest device voltage, from gates.txt."""
-    names = GATE_NETS + ["vs", "pad_a", "pad_b", "pad_c", "vout", "o", "h", "m", "p"]
-    times, columns = read_table(os.path.join(folder, "gates.txt"), len(names))
-    table = dict(zip(names, columns))
-    supply = interpolate(times, table[supply_name], stop - 0.5e-6)
-    window = (stop - PERIOD - 10e-9, stop - 10e-9)
-    gaps = phase_gaps(times, table, supply, window)
-    return gaps, device_voltage(columns)
-
-
-def report(name, value, scale=1.0):
-    print(f"{name} = {value * scale:.6g}")
-
-
-def post_transient(folder, stop_us):
-    gaps, voltage = transient_checks(folder, stop_us * 1e-6)
-    for name, value in gaps.items():
-        report(f"gap_{name}_ns", value, 1e9)
-    report("min_gap_ns", min(gaps.values()), 1e9)
-    report("vmax_device_v", voltage)
-    report("cpu_s_per_us", cpu_seconds(os.path.join(folder, "run.log")) / stop_us)
-
-
 def read_rows(path, columns):
     if not os.path.exists(path):
         raise BenchError(f"{path} is missing")
@@ -264,72 +716,6 @@ def read_rows(path, columns):
     return rows
 
 
-def linearity_figures(folder):
-    rows = read_rows(os.path.join(folder, "points.txt"), 5)
-    if len(rows) != 7:
-        raise BenchError(f"points.txt holds {len(rows)} points, not 7")
-    xs = [row[0] for row in rows]
-    vouts = [(row[1] + row[2]) / 2 for row in rows]
-    supplies = [(row[3] + row[4]) / 2 for row in rows]
-    span = sum(supplies) / len(supplies) / 2
-    inl, gain = linearity(xs, vouts, span)
-    report("inl_pct", inl)
-    report("gain_error_pct", gain)
-
-
-def drift_figures(folder):
-    rows = read_rows(os.path.join(folder, "offsets.txt"), 2)
-    if len(rows) != 3:
-        raise BenchError(f"offsets.txt holds {len(rows)} temperatures, not 3")
-    for celsius, offset in rows:
-        report(f"offset_{'m' if celsius < 0 else ''}{abs(celsius):.0f}c_mv", offset, 1e3)
-    offsets = [offset for _, offset in rows]
-    report("drift_mv", max(offsets) - min(offsets), 1e3)
-
-
-def step_response(path, t_step, x_before, x_after):
-    times, (vout, supply) = read_table(path, 2)
-    samples = end_of_s_samples(times, vout)
-    span = interpolate(times, supply, times[-1]) / 2
-    start = span * (1 + x_before)
-    final = samples[-1][1]
-    settle, overshoot = settling(samples, t_step, start, final, 1e-3)
-    return settle, overshoot, final - span * (1 + x_after)
-
-
-def step_figures(folder):
-    settles, overshoots = [], []
-    for strays in (1, 0):
-        settle, overshoot, error = step_response(os.path.join(folder, f"step_{strays}.txt"), 10.25e-6, 0, 0.4)
-        report(f"settle_strays{strays}_us", settle, 1e6)
-        report(f"overshoot_strays{strays}_pct", overshoot)
-        report(f"final_error_strays{strays}_mv", error, 1e3)
-        settles.append(settle)
-        overshoots.append(overshoot)
-    report("settle_us", max(settles), 1e6)
-    report("overshoot_pct", max(overshoots))
-
-
-def startup_figures(folder, release=2.1e-6, x=0.5):
-    starts = []
-    for rail in (0, 1):
-        times, (vout, supply) = read_table(os.path.join(folder, f"start_{rail}.txt"), 2)
-        samples = end_of_s_samples(times, vout)
-        span = interpolate(times, supply, times[-1]) / 2
-        final = samples[-1][1]
-        band = 1e-3 * span
-        last_out = release
-        for when, value in samples:
-            if when > release and abs(value - final) > band:
-                last_out = when
-        if last_out == samples[-1][0]:
-            raise BenchError(f"start_{rail}.txt: the output never settled within the run")
-        report(f"start_rail{rail}_us", last_out - release, 1e6)
-        report(f"final_error_rail{rail}_mv", final - span * (1 + x), 1e3)
-        starts.append(last_out - release)
-    report("start_us", max(starts), 1e6)
-
-
 # noise estimate
 CMIM_AREA = 1.5e-15      # F per um2
 CMIM_EDGE = 40e-18       # F per um
@@ -337,9 +723,9 @@ SENSOR_C0 = 1e-12
 SENSE_STRAY = 5e-12
 SENSE_WIRE = 150e-15
 INPUT_NODE = 100e-15     # P: wire, OTA gate and switch
-INTEGRATION = 440e-9     # si high time in the loop bench at tt
+INTEGRATION = 490e-9     # si high time in the loop bench at tt
 BAND = (10.0, 1000.0)
-SAMPLE_RATE = 1e6
+SAMPLE_RATE = 500e3
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -402,9 +788,7 @@ def noise_figures(folder):
     celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
     output, gain, loop_gain = noise_estimate(found["zero_sample_uv"] * 1e-6, found["input_density_nv"] * 1e-9,
                                              found["gm_us"] * 1e-6, caps, celsius)
-    report("input_to_output_gain", gain)
-    report("loop_gain_per_cycle", loop_gain)
-    report("noise_uv", output, 1e6)
+    return {"input_to_output_gain": gain, "loop_gain_per_cycle": loop_gain, "noise_uv": output * 1e6}
 
 
 def reset_figures(folder):
@@ -412,40 +796,90 @@ def reset_figures(folder):
     if len(rows) != 3:
         raise BenchError(f"fields.txt holds {len(rows)} cases, not 3")
     names = {0: "stopped_low", 1: "stopped_high", 2: "powerup"}
+    figures = {}
     for case, field_a, field_b in rows:
-        report(f"field_{names[int(case)]}_v", max(abs(field_a), abs(field_b)))
-    report("reset_field_v", max(max(abs(row[1]), abs(row[2])) for row in rows))
+        figures[f"field_{names[int(case)]}_v"] = max(abs(field_a), abs(field_b))
+    figures["reset_field_v"] = max(max(abs(row[1]), abs(row[2])) for row in rows)
+    return figures
 
 
-# stop time of the last transient run of each bench, in us; ngspice's analysis
-# time covers that last run only
+# Runs are listed in the order the deck runs them, because the analysis time in
+# run.log is divided by the simulated time of the last one.
 BENCHES = {
-    "loop": (25, None),
-    "offset": (25, None),
-    "supply": (15, None),
-    "drift": (25, drift_figures),
-    "linearity": (25, linearity_figures),
-    "step": (130, step_figures),
-    "startup": (80, startup_figures),
-    "noise": (None, noise_figures),
-    "reset": (None, reset_figures),
+    "loop": {"runs": [("loop", 0.4)], "figures": loop_figures},
+    "offset": {"runs": [("offset", 0.0)], "figures": offset_figures},
+    "supply": {"runs": [("supply", None)]},
+    "drift": {"runs": [("drift_m40", 0.0), ("drift_27", 0.0), ("drift_125", 0.0)], "figures": drift_figures},
+    "linearity": {"runs": [("point_1", -0.5), ("point_2", -1 / 3), ("point_3", -1 / 6), ("point_4", 0.0),
+                           ("point_5", 1 / 6), ("point_6", 1 / 3), ("point_7", 0.5)],
+                  "figures": linearity_figures},
+    "step": {"runs": [("step_1", 0.4), ("step_0", 0.4)], "t_step": 12.25e-6, "figures": step_figures},
+    "startup": {"runs": [("start_0", 0.5), ("start_1", 0.5)], "t_release": 1.6e-6, "figures": startup_figures},
+    "noise": {"post": noise_figures},
+    "reset": {"post": reset_figures},
 }
 
 
+def bench_figures(name, folder, root=None):
+    """Every figure of one bench, in print order."""
+    bench = BENCHES[name]
+    if "post" in bench:
+        return bench["post"](folder)
+    check_finished(os.path.join(folder, "run.log"))
+    devices = switch_devices(folder, root)
+    progress(f"{len(devices)} devices under {SWITCH_PATH}")
+    runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), devices, x is not None)
+            for run, x in bench["runs"]}
+    figures = bench["figures"](bench, runs) if "figures" in bench else {}
+    figures.update(transient_figures(bench, runs, folder))
+    return figures
+
+
+def checked(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} came out as {value}")
+    return figures
+
+
+def remove_raw_files(name, folder):
+    for run, _ in BENCHES[name].get("runs", []):
+        os.remove(os.path.join(folder, f"{run}.raw"))
+
+
+def save_lines(cell_paths, root=None):
+    """A .save line for every net of the switch network, for the transient benches."""
+    nets = sorted({net for _, nets in switch_devices(None, root, cell_paths) for net in nets if net != "0"})
+    extra = [net for net in ("vdd_logic", "xdut.h", "xdut.m", "xdut.p", "xdut.o") if net not in nets]
+    return [f".save v({net})" for net in nets + extra]
+
+
 def main(argv):
+    if len(argv) >= 3 and argv[1] == "saves":
+        lines = save_lines(argv[2:])
+        progress(f"{len(lines)} nets to save")
+        print("* Nets saved by the transient benches, written by scripts/figures.py saves")
+        print("\n".join(lines))
+        return 0
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: figures.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    name = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    stop, extra = BENCHES[argv[1]]
     try:
-        print(f"figures: {argv[1]} in {folder}", file=sys.stderr)
-        if extra:
-            extra(folder)
-        if stop:
-            post_transient(folder, stop)
+        progress(f"{name} in {folder}")
+        figures = checked(bench_figures(name, folder))
     except (BenchError, ValueError, OSError) as error:
-        print(f"figures: {error}", file=sys.stderr)
+        progress(str(error))
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+
+    # Remove the raw files only now, so a failed step leaves them for a look.
+    try:
+        remove_raw_files(name, folder)
+    except OSError as error:
+        progress(str(error))
         return 1
     return 0
 

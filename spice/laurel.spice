@@ -3,10 +3,10 @@
 .subckt laurel vs vss vdd_logic ibias clk rst_n pad_a pad_b pad_c vout
 
 * phase generator on the logic rail
-xlogic clk rst_n zl sl vdd_logic vss phasegen
+xlogic clk rst_n a b vdd_logic vss phasegen
 
-* switch network, level shifters and ordering
-xsw vs vss vdd_logic ibias zl sl vout vr pad_a pad_b pad_c p m o h switches
+* switch network, level shifters and interlocks
+xsw vs vss vdd_logic ibias a b vout vr pad_a pad_b pad_c p m o h switches
 
 * autozeroed OTA with its bias and VR
 xota vs vss ibias p m o vr ota

@@ -1,48 +1,53 @@
 * Switch network
 
-.subckt switches vs vss vdd_logic ibias zl sl vout vr pad_a pad_b n p m o h
+.subckt switches vs vss vdd_logic ibias a b vout vr pad_a pad_b n p m o h
 
-* filter the bias so the mirror kicks stay off ibias
-xbias ibias bias vs vss delay_bias
+* level shifters, both come up in sub-phase a without vdd_logic
+xshift_a a vdd_logic vs vss ibias a_hv level_shifter
+xshift_b b vdd_logic vs vss ibias b_hv level_shifter_low
 
-* level shifters, both come up in reset without vdd_logic
-xshift_z zl vdd_logic vs vss bias zls level_shifter
-xshift_s sl vdd_logic vs vss bias sls level_shifter_low
+* clock-loss timer, forces sub-phase a once s has lasted about 5 us
+xtimer a_hv force forceb vs vss clock_timer
 
-* z pads: on after s is off, off after zc is off
-xready_z s z_ready bias vs vss delay_short
-xgate_z z_ready zls zc zx bias vs vss delay_gate
-xdrive_z zx z zb vs vss pad_driver
+* sub-phase decode with the timer's override
+xdecode_aeb a_hv force aeb vs vss sw_nor2
+xdecode_ae aeb ae vs vss sw_inv
+xdecode_beb b_hv forceb beb vs vss sw_nand2
+xdecode_be beb be vs vss sw_inv
 
-* zc: on after z, off after za
-xready_zc zb zc_ready bias vs vss delay_short
-xgate_zc zc_ready zls za zcx bias vs vss delay_gate
-xdrive_zc zcx zc zcb vs vss sw_driver
+* state of every switch, read at its own gate net
+xsense_z z off_z not_off_z on_z vs vss sw_sense
+xsense_zc zc off_zc not_off_zc on_zc vs vss sw_sense
+xsense_zr zr off_zr not_off_zr on_zr vs vss sw_sense
+xsense_za za off_za not_off_za on_za vs vss sw_sense
+xsense_zp zp off_zp not_off_zp on_zp vs vss sw_sense
+xsense_s s off_s not_off_s on_s vs vss sw_sense
+xsense_si si off_si not_off_si on_si vs vss sw_sense
 
-* za: on after zc, off at once with zls
-xready_za zcb za_ready bias vs vss delay_short
-xgate_za zls za_ready zax vs vss sw_nand2
-xdrive_za zax za zab vs vss sw_driver
+* interlocks
+* z: on after s is off, off after zc is off
+xgate_z ae off_s not_off_zc z_drive vs vss sw_aoi21
+* zc: on after z, off after zr
+xgate_zc ae on_z not_off_zr zc_drive vs vss sw_aoi21
+* zr: on after z, off first
+xgate_zr ae on_z zr_drive vs vss sw_nand2
+* za: on after zc and with zp off, off first
+xgate_za ae beb on_zc off_zp za_drive vs vss sw_nand4
+* zp: on after za and si are off
+xgate_zp be off_za off_si zp_drive vs vss sw_nand3
+* s: on after z is off, off after si is off
+xgate_s aeb off_z not_off_si s_drive vs vss sw_aoi21
+* si: on after zp is off
+xgate_si aeb beb off_zp si_drive vs vss sw_nand3
 
-* zp: on after z is off, off when the hold time has run out
-xready_zp z zp_ready bias vs vss delay_short
-xgate_zp zp_ready holdb sls zpx vs vss sw_nand3
-xdrive_zp zpx zp zpb vs vss sw_driver
-
-* s pads: on after z is off and after zp, off after si
-xready_s z s_ready bias vs vss delay_mid
-xgate_s s_ready sls si sx bias vs vss delay_gate
-xdrive_s sx s sb vs vss pad_driver
-
-* hold time over the pad edges, cleared at once by sls
-xgate_hold s sls holdx vs vss sw_nand2
-xdelay_hold holdx hold_ramp bias vs vss delay_hold
-xdrive_hold hold_ramp holdb hold vs vss sw_driver
-
-* si: on after zp is off and the pads have settled
-xgate_si hold zpb six vs vss sw_nand2
-xdelay_si six si_ramp bias vs vss delay_settle
-xdrive_si si_ramp sib si vs vss sw_driver
+* gate drivers
+xdrive_z z_drive z zb vs vss pad_driver
+xdrive_zc zc_drive zc zcb vs vss sw_driver
+xdrive_zr zr_drive zr zrb vs vss sw_driver
+xdrive_za za_drive za zab vs vss sw_driver
+xdrive_zp zp_drive zp zpb vs vss sw_driver
+xdrive_s s_drive s sb vs vss pad_driver
+xdrive_si si_drive si sib vs vss sw_driver
 
 * switches
 xsao pad_a vout z zb vs vss tg_pad_out
@@ -50,7 +55,7 @@ xsbo pad_b vout z zb vs vss tg_pad_out
 xsav pad_a vs s sb vs vss tg_pad_vs
 xsbg pad_b vss s sb vs vss tg_pad_vss
 xsc n vout zc zcb vs vss tg_sense
-xsr p vr za zab vs vss tg_ref
+xsr p vr zr zrb vs vss tg_ref
 xsz o m za zab vs vss tg_zero
 xsp o vout zp zpb vs vss tg_out
 xsh o h si sib vs vss tg_out

@@ -2,163 +2,576 @@
 
 import math
 import os
+import shutil
+import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import figures  # noqa: E402
 from figures import BenchError  # noqa: E402
 
+VS = 3.3
+RAMP = 2.5e-9
+# ramp starts in ns after the clock edge that enters each sub-phase
+NOMINAL = {
+    "a": {("si", "fall"): 2, ("s", "fall"): 6, ("z", "rise"): 11, ("zc", "rise"): 17, ("zr", "rise"): 17.5,
+          ("za", "rise"): 25},
+    "p": {("za", "fall"): 3, ("zp", "rise"): 10},
+    "c": {("zr", "fall"): 2, ("zc", "fall"): 7.5, ("z", "fall"): 12, ("s", "rise"): 19.5},
+    "i": {("zp", "fall"): 2, ("si", "rise"): 10.5},
+}
+# 10 to 90 % takes 2 ns, so a gap is the difference of ramp starts less 2 ns
+NOMINAL_GAPS = {
+    "si_fall_s_fall": 2.0, "s_fall_z_rise": 3.0, "z_rise_zc_rise": 4.0, "z_rise_zr_rise": 4.5,
+    "zc_rise_za_rise": 6.0, "za_fall_zp_rise": 5.0, "zr_fall_zc_fall": 3.5, "zc_fall_z_fall": 2.5,
+    "z_fall_s_rise": 5.5, "zp_fall_si_rise": 6.5,
+}
 
-def write_table(path, times, *columns):
-    with open(path, "w") as handle:
-        for index, when in enumerate(times):
-            handle.write(" ".join(f"{when:.12e} {column[index]:.12e}" for column in columns) + "\n")
+
+# synthetic gate waveforms
+def gate_points(end, changes=None):
+    """Gate levels as a share of vs, (time, level) points per net, sub-phase a up to 2.5 us."""
+    changes = changes or {}
+    points = {net: [(0.0, float(net in figures.SWITCHES_ON["a"]))] for net in figures.GATE_NETS}
+    number = 1
+    while 2.0e-6 + number * 0.5e-6 < end:
+        clock = 2.0e-6 + number * 0.5e-6
+        phase = figures.SUB_PHASES[number % 4]
+        offsets = dict(NOMINAL[phase])
+        offsets.update(changes.get(round(clock * 1e9), {}))
+        for (net, edge), offset in offsets.items():
+            if offset is None:
+                continue
+            start = clock + offset * 1e-9
+            old, new = (0.0, 1.0) if edge == "rise" else (1.0, 0.0)
+            points[net] += [(start, old), (start + RAMP, new)]
+        number += 1
+    return points
 
 
-# tables
-def test_table_round_trip(tmp_path):
-    path = tmp_path / "wave.txt"
-    write_table(path, [0, 1e-6, 2e-6], [0.0, 1.0, 2.0], [5.0, 4.0, 3.0])
-    times, (first, second) = figures.read_table(str(path), 2)
-    assert times == [0, 1e-6, 2e-6]
-    assert first == [0.0, 1.0, 2.0] and second == [5.0, 4.0, 3.0]
+def add_points(points, net, extra):
+    points[net] = sorted(points[net] + extra)
 
 
-def test_table_missing_fails(tmp_path):
+def sampled(points, end, supply=None):
+    """Time grid on every breakpoint, and each net in volts."""
+    grid = sorted({0.0, end} | {when for net in points.values() for when, _ in net if when <= end})
+    time = np.array(grid)
+    supply = np.full(len(time), VS) if supply is None else supply(time)
+    levels = {}
+    for net, pairs in points.items():
+        pairs = pairs + [(end + 1e-6, pairs[-1][1])]
+        levels[net] = np.interp(time, [when for when, _ in pairs], [level for _, level in pairs]) * supply
+    return time, levels, supply
+
+
+def timing(changes=None, end=8.0e-6, extra=None):
+    points = gate_points(end, changes)
+    for net, added in (extra or {}).items():
+        add_points(points, net, added)
+    time, gates, supply = sampled(points, end)
+    return figures.gate_timing(time, gates, supply)
+
+
+# raw files
+def write_raw(path, time, vectors):
+    """A binary raw file laid out as ngspice 45 writes it."""
+    names = list(vectors)
+    lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime"]
+    for index, name in enumerate(names, 1):
+        kind = "current" if name.startswith("i(") else "voltage"
+        lines.append(f"\t{index}\t{name if kind == 'current' else f'v({name})'}\t{kind}")
+    lines.append("Binary:")
+    data = np.column_stack([time] + [vectors[name] for name in names]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\n").encode())
+        handle.write(data.tobytes())
+
+
+DECK = """raw reader check
+vsupply vs 0 3.3
+vin in 0 pwl(0 0 1u 1)
+xdut vs 0 in out top
+.subckt top vs vss in out
+xsw vs vss in out cell
+.ends
+.subckt cell vs vss in out
+r1 vs mid 1k
+r2 mid vss 2k
+r3 in out 1k
+c1 out vss 1p
+.ends
+.control
+save all
+tran 10n 2u
+set filetype=binary
+write check.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def ngspice_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ngspice")
+    (folder / "check.sp").write_text(DECK)
+    print("running ngspice on a small deck")
+    subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "check.raw"
+
+
+def test_raw_file_from_ngspice(ngspice_raw):
+    time, vectors = figures.read_raw(str(ngspice_raw))
+    assert {"vs", "in", "out", "xdut.xsw.mid", "i(vsupply)", "i(vin)"} <= set(vectors)
+    assert time[0] == 0 and time[-1] == pytest.approx(2e-6)
+    assert np.allclose(vectors["xdut.xsw.mid"], 2.2)
+    assert np.allclose(vectors["vs"], 3.3)
+    ramp = time <= 1e-6
+    assert np.allclose(vectors["in"][ramp], time[ramp] * 1e6, atol=1e-9)
+    assert vectors["i(vsupply)"][-1] == pytest.approx(-3.3 / 3e3, rel=1e-6)
+
+
+def test_truncated_raw_file_fails(ngspice_raw, tmp_path):
+    data = ngspice_raw.read_bytes()
+    for size in (len(data) - 8, len(data) // 2, 200):
+        (tmp_path / "cut.raw").write_bytes(data[:size])
+        with pytest.raises(BenchError):
+            figures.read_raw(str(tmp_path / "cut.raw"))
+
+
+def test_garbled_or_missing_raw_file_fails(ngspice_raw, tmp_path):
+    data = ngspice_raw.read_bytes()
+    for old, new in ((b"No. Points:", b"No. Pints:"), (b"Flags: real", b"Flags: complex"),
+                     (b"\t0\ttime\ttime", b"\t0\tv(in)\tvoltage")):
+        (tmp_path / "bad.raw").write_bytes(data.replace(old, new, 1))
+        with pytest.raises(BenchError):
+            figures.read_raw(str(tmp_path / "bad.raw"))
+    (tmp_path / "double.raw").write_bytes(data + data[-800:])
     with pytest.raises(BenchError):
-        figures.read_table(str(tmp_path / "none.txt"), 1)
-
-
-def test_table_garbled_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 1\n1e-6 x\n")
+        figures.read_raw(str(tmp_path / "double.raw"))
     with pytest.raises(BenchError):
-        figures.read_table(str(path), 1)
-    path.write_text("0 1 2\n")
+        figures.read_raw(str(tmp_path / "none.raw"))
+
+
+# end-of-i samples
+def test_samples_read_where_si_starts_to_fall():
+    time, gates, supply = sampled(gate_points(10.1e-6), 10.1e-6)
+    vectors = {"vs": supply, "vout": time * 1e6, "xdut.xsw.si": gates["si"]}
+    when, vouts, supplies = figures.end_of_i_samples(time, vectors)
+    # si ramps down from 2 ns after the clock edge, so it leaves 90 % at 2.25 ns
+    expected = np.array([4.0, 6.0, 8.0, 10.0]) * 1e-6 + 2.25e-9
+    assert np.allclose(when, expected, rtol=0, atol=1e-15)
+    assert np.allclose(vouts, expected * 1e6, rtol=0, atol=1e-9)
+    assert np.allclose(supplies, VS)
+
+
+def test_an_extra_fall_of_si_fails():
+    points = gate_points(10.1e-6)
+    add_points(points, "si", [(5.0e-6, 0.0), (5.001e-6, 1.0), (5.002e-6, 0.0)])
+    time, gates, supply = sampled(points, 10.1e-6)
     with pytest.raises(BenchError):
-        figures.read_table(str(path), 1)
+        figures.end_of_i_samples(time, {"vs": supply, "vout": supply, "xdut.xsw.si": gates["si"]})
 
 
-def test_samples_taken_before_each_rising_edge():
-    times = [0, 3e-6]
-    samples = figures.end_of_s_samples(times, [0.0, 3.0])
-    assert [round(when * 1e9) for when, _ in samples] == [995, 1995, 2995]
-    assert samples[0][1] == pytest.approx(0.995e6 * 1e-6)
+def test_too_few_samples_fail():
+    time, gates, supply = sampled(gate_points(7.0e-6), 7.0e-6)
+    with pytest.raises(BenchError):
+        figures.end_of_i_samples(time, {"vs": supply, "vout": supply, "xdut.xsw.si": gates["si"]})
 
 
-# linearity
-def test_linearity_of_a_straight_line_is_zero():
-    xs = [-0.5, -1 / 3, -1 / 6, 0, 1 / 6, 1 / 3, 0.5]
-    vouts = [1.65 * (1 + x) for x in xs]
-    inl, gain = figures.linearity(xs, vouts, 1.65)
-    assert inl == pytest.approx(0, abs=1e-9)
-    assert gain == pytest.approx(0, abs=1e-9)
+# static points
+def geometric(limit, error, k, count):
+    return [limit + error * (1 - k) ** number for number in range(count)]
+
+
+@pytest.mark.parametrize("k", [0.125, 0.15, 0.8, 1.5])
+@pytest.mark.parametrize("error", [0.05, -0.05])
+def test_limit_of_a_geometric_sequence(k, error):
+    values = geometric(2.31, error, k, 6)
+    assert abs(values[-1] - 2.31) > 1e-5
+    assert figures.geometric_limit(values) == pytest.approx(2.31, abs=1e-12)
+
+
+@pytest.mark.parametrize("k", [-0.1, 2.0, 2.3])
+def test_a_sequence_that_does_not_converge_fails(k):
+    with pytest.raises(BenchError):
+        figures.geometric_limit(geometric(2.31, 0.01, k, 10))
+
+
+def test_steps_below_a_microvolt_count_as_settled():
+    assert figures.geometric_limit([1.0, 1.0 + 0.8e-6, 1.0 + 1.7e-6]) == 1.0 + 1.7e-6
+    with pytest.raises(BenchError):
+        figures.geometric_limit([1.0, 1.0 + 0.8e-6, 1.0 + 2.0e-6])
+    with pytest.raises(BenchError):
+        figures.geometric_limit([1.0, 1.1])
+
+
+def samples_of(values, first=4.0e-6, supply=VS):
+    times = first + 2e-6 * np.arange(len(values))
+    return times, np.array(values, dtype=float), np.full(len(values), supply)
+
+
+def test_static_error_sign():
+    above = samples_of(geometric(1.4 * VS / 2 + 0.003, 0.02, 0.3, 12))
+    below = samples_of(geometric(VS / 2 - 0.002, -0.02, 0.3, 12))
+    assert figures.static_error(above, 0.4) == pytest.approx(0.003, abs=1e-12)
+    assert figures.static_error(below, 0.0) == pytest.approx(-0.002, abs=1e-12)
+
+
+# settling
+def step_run(k, after, start=1.65, final=2.31, t_step=12.25e-6):
+    """Samples every 2 us from 12 us, with a geometric approach to final after the step."""
+    count = int((t_step + after - 12e-6) / 2e-6 + 1e-9) + 1
+    values = [start] + geometric(final, start - final, k, count)[1:]
+    return samples_of(values, first=12e-6)
+
+
+def test_settling_at_k_0_125_reads_about_104_us():
+    for start, final in ((1.65, 2.31), (2.31, 1.65)):
+        response = figures.step_response(step_run(0.125, 120e-6, start, final), 12.25e-6, 0.4)
+        # 0.875^52 is the first error below 1e-3, on the sample at 12 + 104 us
+        assert response["settle"] == pytest.approx(103.75e-6, abs=1e-12)
+        assert response["overshoot"] == 0
+
+
+def test_settling_cut_at_96_us_fails():
+    with pytest.raises(BenchError):
+        figures.step_response(step_run(0.125, 96e-6), 12.25e-6, 0.4)
+
+
+@pytest.mark.parametrize("k", [0.15, 0.8, 1.5])
+def test_loop_gain_from_successive_errors(k):
+    for start, final in ((1.65, 2.31), (2.31, 1.65)):
+        response = figures.step_response(step_run(k, 120e-6, start, final), 12.25e-6, 0.4)
+        assert response["k"] == pytest.approx(k, abs=1e-9)
+
+
+def test_loop_gain_needs_samples_in_the_linear_region():
+    with pytest.raises(BenchError):
+        figures.loop_gain([1.65, 2.31, 2.31, 2.31], 1.65, 2.31)
+    with pytest.raises(BenchError):
+        figures.loop_gain(geometric(2.31, -0.66, 0.15, 4), 1.65, 2.31)
+
+
+def test_overshoot_in_both_directions():
+    up = figures.step_response(step_run(1.5, 120e-6, 1.65, 2.31), 12.25e-6, 0.4)
+    down = figures.step_response(step_run(1.5, 120e-6, 2.31, 1.65), 12.25e-6, 0.4)
+    assert up["overshoot"] == pytest.approx(50.0) and down["overshoot"] == pytest.approx(50.0)
+
+
+def test_step_figures_take_the_worse_run_in_either_order():
+    slow = step_run(0.125, 120e-6, 1.65, 1.4 * VS / 2 + 0.002)
+    fast = step_run(1.3, 120e-6, 1.65, 1.4 * VS / 2 - 0.001)
+    bench = figures.BENCHES["step"]
+    for one, zero in ((slow, fast), (fast, slow)):
+        found = figures.step_figures(bench, {"step_1": {"samples": one}, "step_0": {"samples": zero}})
+        assert found["settle_us"] == pytest.approx(103.75, abs=1e-6)
+        assert found["overshoot_pct"] == pytest.approx(30.0)
+    assert found["k_strays1"] == pytest.approx(1.3) and found["k_strays0"] == pytest.approx(0.125)
+    assert found["final_error_strays1_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert found["final_error_strays0_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert found["overshoot_strays0_pct"] == 0
+
+
+# start-up
+RISING_START = [-1.9, -0.9, -0.07, -0.005, -0.0017, 0.0016, 0.0004, 0.0001, 0.000025]
+FALLING_START = [0.6, 0.03, -0.0018, 0.0008, 0.0002, 0.00005, 0.0000125]
+
+
+def test_startup_takes_the_worse_rail_in_either_order():
+    final = 1.5 * VS / 2
+    late = samples_of([final + error for error in RISING_START])
+    early = samples_of([final + error for error in FALLING_START])
+    bench = figures.BENCHES["startup"]
+    for zero, one in ((late, early), (early, late)):
+        found = figures.startup_figures(bench, {"start_0": {"samples": zero}, "start_1": {"samples": one}})
+        # the last run of samples inside 1.65 mV starts at 14 us or at 10 us, after release at 1.6 us
+        assert found["start_us"] == pytest.approx(12.4, abs=1e-6)
+        assert found["final_error_rail0_mv"] == pytest.approx(0, abs=1e-9)
+    assert found["start_rail0_us"] == pytest.approx(8.4, abs=1e-6)
+
+
+def test_startup_unsettled_at_the_end_fails():
+    with pytest.raises(BenchError):
+        figures.startup_time(samples_of(geometric(1.5 * VS / 2, -0.5, 0.1, 20)), 1.6e-6)
+
+
+# drift and linearity
+def test_drift_is_the_spread_in_either_order():
+    bench = figures.BENCHES["drift"]
+    for offsets in ((0.0010, 0.0004, -0.0012), (-0.0012, 0.0004, 0.0010)):
+        runs = {name: {"samples": samples_of(geometric(VS / 2 + offset, 0.01, 0.3, 12))}
+                for (name, _), offset in zip(bench["runs"], offsets)}
+        found = figures.drift_figures(bench, runs)
+        assert found["drift_mv"] == pytest.approx(2.2, abs=1e-9)
+    assert found["offset_m40c_mv"] == pytest.approx(-1.2, abs=1e-9)
+    assert found["offset_125c_mv"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_linearity_from_the_limits_of_seven_runs():
+    bench = figures.BENCHES["linearity"]
+    bow = 0.01
+    runs = {name: {"samples": samples_of(geometric(VS / 2 * (1.02 * x + 1) + bow * x * x, 0.02, 0.2, 12))}
+            for name, x in bench["runs"]}
+    found = figures.linearity_figures(bench, runs)
+    xs = [x for _, x in bench["runs"]]
+    mean_square = sum(x * x for x in xs) / len(xs)
+    worst = max(abs(bow * (x * x - mean_square)) for x in xs)
+    assert found["inl_pct"] == pytest.approx(100 * worst / (VS / 2), rel=1e-6)
+    assert found["gain_error_pct"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_linearity_known_bow_and_gain():
     xs = [-0.5, -1 / 3, -1 / 6, 0, 1 / 6, 1 / 3, 0.5]
-    bow = 0.01
-    vouts = [1.65 * (1.02 * x + 1) + bow * (x * x) for x in xs]
-    inl, gain = figures.linearity(xs, vouts, 1.65)
-    mean_square = sum(x * x for x in xs) / len(xs)
-    worst = max(abs(bow * (x * x - mean_square)) for x in xs)
-    assert inl == pytest.approx(100 * worst / 1.65, rel=1e-6)
-    assert gain == pytest.approx(2.0, rel=1e-6)
-
-
-def test_linearity_sign_of_gain_error():
-    xs = [-0.5, 0, 0.5]
-    _, low = figures.linearity(xs, [1.65 * 0.99 * x for x in xs], 1.65)
-    _, high = figures.linearity(xs, [1.65 * 1.01 * x for x in xs], 1.65)
+    _, low = figures.linearity(xs, [1.65 * (0.99 * x + 1) for x in xs], 1.65)
+    _, high = figures.linearity(xs, [1.65 * (1.01 * x + 1) for x in xs], 1.65)
+    inl, _ = figures.linearity(xs, [1.65 * (1 + x) for x in xs], 1.65)
     assert low == pytest.approx(-1.0) and high == pytest.approx(1.0)
-
-
-def test_linearity_needs_points():
+    assert inl == pytest.approx(0, abs=1e-9)
     with pytest.raises(BenchError):
         figures.linearity([0, 1], [0, 1], 1.0)
 
 
-# settling
-def exponential(start, final, k, cycles, t_step=10e-6):
-    samples, value = [], start
-    for cycle in range(cycles):
-        when = t_step + (cycle + 1) * 1e-6
-        value = value + k * (final - value)
-        samples.append((when, value))
-    return [(t_step - 1e-6, start)] + samples
+# gate timing
+def test_gate_timing_of_the_nominal_sequence():
+    found = timing()
+    assert set(found["gaps"]) == set(NOMINAL_GAPS)
+    for name, gap in NOMINAL_GAPS.items():
+        assert found["gaps"][name] == pytest.approx(gap * 1e-9, abs=1e-14), name
+    assert found["edge"] == pytest.approx(25e-9, abs=1e-14)
+    # za is the shortest high pulse, from 25.25 ns after a to 5.25 ns after p
+    assert found["pulse"] == pytest.approx(480e-9, abs=1e-14)
+    assert found["overlap"] == 0
 
 
-def test_settling_of_a_first_order_loop():
-    samples = exponential(1.65, 2.31, 0.2, 120)
-    settle, overshoot = figures.settling(samples, 10e-6, 1.65, 2.31, 1e-3)
-    cycles = math.ceil(math.log(1e-3) / math.log(0.8))
-    assert settle == pytest.approx((cycles - 1) * 1e-6, abs=1e-9)
-    assert overshoot == 0
+def test_each_gap_takes_its_worst_cycle_in_either_order():
+    for first, second in ((15, 16), (16, 15)):
+        found = timing({4000: {("zc", "rise"): first}, 6000: {("zc", "rise"): second}})
+        assert found["gaps"]["z_rise_zc_rise"] == pytest.approx(2e-9, abs=1e-14)
+        assert found["gaps"]["zc_rise_za_rise"] == pytest.approx(7e-9, abs=1e-14)
 
 
-def test_overshoot_in_both_directions():
-    up = exponential(1.0, 2.0, 1.5, 60)
-    down = exponential(2.0, 1.0, 1.5, 60)
-    _, over_up = figures.settling(up, 10e-6, 1.0, 2.0, 1e-3)
-    _, over_down = figures.settling(down, 10e-6, 2.0, 1.0, 1e-3)
-    assert over_up == pytest.approx(50.0) and over_down == pytest.approx(50.0)
+def test_a_make_ahead_of_its_break_gives_a_negative_gap():
+    # s rises at 10 ns while z still falls from 12 ns
+    found = timing({5000: {("s", "rise"): 10}})
+    assert found["gaps"]["z_fall_s_rise"] == pytest.approx(-4e-9, abs=1e-14)
+    assert min(found["gaps"].values()) == found["gaps"]["z_fall_s_rise"]
 
 
-def test_settling_never_reached_fails():
-    samples = exponential(1.0, 2.0, 0.01, 20)
+def test_slowest_transition_sets_the_edge_time():
+    found = timing({6000: {("za", "rise"): 35}})
+    assert found["edge"] == pytest.approx(35e-9, abs=1e-14)
+
+
+def test_glitches_show_as_short_pulses():
+    dip = [(4.7e-6, 1.0), (4.702e-6, 0.5), (4.704e-6, 1.0)]
+    found = timing(extra={"z": dip})
+    # z leaves 90 % a fifth of the way down and returns four fifths of the way up
+    assert found["pulse"] == pytest.approx(3.2e-9, abs=1e-14)
+    runt = [(4.7e-6, 0.0), (4.701e-6, 0.3), (4.702e-6, 0.0)]
+    found = timing(extra={"si": runt})
+    assert found["pulse"] == pytest.approx(2e-9 * 2 / 3, abs=1e-14)
+
+
+def test_overlap_of_switches_on_the_ota_output():
+    # zp above 10 % from 1.25 ns, za until 5.25 ns
+    found = timing({4500: {("zp", "rise"): 1}})
+    assert found["overlap"] == pytest.approx(4e-9, abs=1e-14)
+    # si above 10 % from 1.25 ns, zp until 4.25 ns
+    found = timing({5500: {("si", "rise"): 1}})
+    assert found["overlap"] == pytest.approx(3e-9, abs=1e-14)
+    found = timing({4500: {("zp", "rise"): 1}, 5500: {("si", "rise"): 1}})
+    assert found["overlap"] == pytest.approx(4e-9, abs=1e-14)
+
+
+def test_a_missing_edge_fails():
     with pytest.raises(BenchError):
-        figures.settling(samples, 10e-6, 1.0, 2.0, 1e-3)
-
-
-# phase gaps
-def trapezoid(times, rise_at, fall_at, edge, high):
-    values = []
-    for when in times:
-        if when < rise_at:
-            values.append(0.0)
-        elif when < rise_at + edge:
-            values.append(high * (when - rise_at) / edge)
-        elif when < fall_at:
-            values.append(high)
-        elif when < fall_at + edge:
-            values.append(high * (1 - (when - fall_at) / edge))
-        else:
-            values.append(0.0)
-    return values
-
-
-def test_gap_between_break_and_make():
-    times = [index * 0.1e-9 for index in range(2000)]
-    earlier = trapezoid(times, -1, 50e-9, 10e-9, 3.3)
-    later = trapezoid(times, 63e-9, 1, 10e-9, 3.3)
-    gaps = figures.phase_gaps(times, {"a": earlier, "b": later}, 3.3, (0, 200e-9), [("a", "fall", "b", "rise")])
-    # a completes at 90 % of its fall (59 ns), b starts at 10 % of its rise (64 ns)
-    assert gaps["a_fall_b_rise"] == pytest.approx(5e-9, abs=0.15e-9)
-
-
-def test_overlapping_edges_give_a_negative_gap():
-    times = [index * 0.1e-9 for index in range(2000)]
-    earlier = trapezoid(times, -1, 50e-9, 10e-9, 3.3)
-    later = trapezoid(times, 45e-9, 1, 10e-9, 3.3)
-    gaps = figures.phase_gaps(times, {"a": earlier, "b": later}, 3.3, (0, 200e-9), [("a", "fall", "b", "rise")])
-    # a completes its fall at 59 ns, b starts its rise at 46 ns
-    assert gaps["a_fall_b_rise"] == pytest.approx(-13e-9, abs=0.15e-9)
-    swapped = figures.phase_gaps(times, {"a": later, "b": earlier}, 3.3, (0, 200e-9), [("b", "fall", "a", "rise")])
-    assert swapped["b_fall_a_rise"] == pytest.approx(-13e-9, abs=0.15e-9)
-
-
-def test_missing_edge_fails():
-    times = [index * 1e-9 for index in range(100)]
-    flat = [0.0] * 100
+        timing({5000: {("s", "rise"): None}})
     with pytest.raises(BenchError):
-        figures.phase_gaps(times, {"a": flat, "b": flat}, 3.3, (0, 100e-9), [("a", "fall", "b", "rise")])
+        timing({4500: {("zp", "rise"): None}})
 
 
-def test_device_voltage_takes_the_widest_pair():
-    assert figures.device_voltage([[0.0, 3.3], [1.0, 1.2]]) == pytest.approx(3.3)
-    assert figures.device_voltage([[1.0, 1.2], [-0.4, 3.6]]) == pytest.approx(4.0)
+def test_timing_needs_a_whole_sub_phase():
+    with pytest.raises(BenchError):
+        timing(end=4.3e-6)
+
+
+def test_timing_of_several_runs_takes_the_worst_in_either_order():
+    one = {"gaps": {"a": 2e-9, "b": 5e-9}, "edge": 20e-9, "pulse": 400e-9, "overlap": 0.0}
+    two = {"gaps": {"a": 3e-9, "b": 4e-9}, "edge": 25e-9, "pulse": 300e-9, "overlap": 1e-9}
+    for order in ((one, two), (two, one)):
+        merged = figures.merge_timing(list(order))
+        assert merged == {"gaps": {"a": 2e-9, "b": 4e-9}, "edge": 25e-9, "pulse": 300e-9, "overlap": 1e-9}
+
+
+# device voltage
+CELLS = """* leaf cells
+.subckt pair a b vs vss
+* a against vs, b against ground
+XC1 a vs cap_cmim w=10e-6 l=10e-6
+XC2 b vss cap_cmim w=10e-6 l=10e-6
+.ends pair
+.subckt drive in out vs vss
+XMP out in vs vs sg13_hv_pmos w=1u
++ l=0.4u ng=1 m=1
+XMN out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+.ends
+"""
+SWITCHES = """* switches
+.subckt switches vs vss n out en
+xpair n out vs vss pair
+xdrive en inner vs vss drive
+r1 inner out 1k
+.ends switches
+"""
+LAUREL = """* top
+.subckt laurel vs vss vdd_logic ibias clk rst_n pad_a pad_b pad_c vout
+xsw vs vss pad_c vout clk switches
+xota vs vss pad_c vout other
+.ends laurel
+"""
+
+
+def netlists(tmp_path, cells=CELLS, switches=SWITCHES, laurel=LAUREL):
+    (tmp_path / "spice").mkdir(exist_ok=True)
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "spice" / "switches.spice").write_text(switches)
+    (tmp_path / "spice" / "laurel.spice").write_text(laurel)
+    return figures.switch_devices(str(tmp_path), str(tmp_path))
+
+
+def test_flattened_devices_reach_the_top_nets(tmp_path):
+    devices = dict(netlists(tmp_path))
+    assert devices == {
+        "xdut.xsw.xpair.xc1": ["pad_c", "vs"],
+        "xdut.xsw.xpair.xc2": ["vout", "0"],
+        "xdut.xsw.xdrive.xmp": ["xdut.xsw.inner", "clk", "vs", "vs"],
+        "xdut.xsw.xdrive.xmn": ["xdut.xsw.inner", "clk", "0", "0"],
+        "xdut.xsw.r1": ["xdut.xsw.inner", "vout"],
+    }
+
+
+def test_device_voltage_follows_the_port_mapping(tmp_path):
+    devices = netlists(tmp_path)
+    time = np.array([0.0, 1e-6, 2e-6])
+    vectors = {"vs": np.full(3, 3.3), "pad_c": np.array([1.0, -0.4, 1.0]), "vout": np.array([2.0, 2.0, 3.4]),
+               "clk": np.zeros(3), "xdut.xsw.inner": np.array([1.0, 3.45, -0.2])}
+    found = figures.device_stress(time, vectors, devices)
+    # pad_c to vs, 3.7 V; with a and b of pair swapped the largest would be 3.6 V on r1
+    assert found["vmax"] == (pytest.approx(3.7), "xdut.xsw.xpair.xc1", 1e-6)
+    assert found["excess"] == (pytest.approx(0.2), "xdut.xsw.inner", 2e-6)
+    vectors["xdut.xsw.inner"] = np.array([1.0, 3.6, -0.2])
+    assert figures.device_stress(time, vectors, devices)["excess"] == (pytest.approx(0.3), "xdut.xsw.inner", 1e-6)
+
+
+def test_device_voltage_is_taken_at_one_instant():
+    devices = [("xdut.xsw.r1", ["xdut.xsw.a", "xdut.xsw.b"])]
+    vectors = {"vs": np.full(2, 3.3), "xdut.xsw.a": np.array([3.0, 1.5]), "xdut.xsw.b": np.array([2.0, 0.5])}
+    found = figures.device_stress(np.array([0.0, 1e-6]), vectors, devices)
+    assert found["vmax"][0] == pytest.approx(1.0)
+    # no node reaches a rail, so the excess is negative
+    assert found["excess"] == (pytest.approx(-0.3), "xdut.xsw.a", 0.0)
+
+
+def test_stress_of_several_runs_takes_the_worst_in_either_order():
+    one = {"vmax": (3.4, "x1", 1e-6), "excess": (0.1, "n1", 2e-6)}
+    two = {"vmax": (3.6, "x2", 3e-6), "excess": (-0.2, "n2", 4e-6)}
+    for order in ((one, two), (two, one)):
+        assert figures.merge_stress(list(order)) == {"vmax": (3.6, "x2", 3e-6), "excess": (0.1, "n1", 2e-6)}
+
+
+def test_flattener_fails_on_what_it_cannot_read(tmp_path):
+    with pytest.raises(BenchError):
+        netlists(tmp_path, cells=CELLS.replace("sg13_hv_nmos", "nokit"))
+    with pytest.raises(BenchError):
+        netlists(tmp_path, switches=SWITCHES.replace("xpair n out vs vss pair", "xpair n out vs pair"))
+    with pytest.raises(BenchError):
+        netlists(tmp_path, laurel=LAUREL.replace("xsw ", "xswitch "))
+    with pytest.raises(BenchError):
+        figures.device_stress(np.zeros(2), {"vs": np.zeros(2)}, netlists(tmp_path))
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(BenchError):
+        figures.switch_devices(str(tmp_path), str(tmp_path))
+
+
+# whole bench
+def loop_files(folder, root, end=26.0e-6):
+    """A loop run: supply ramp, nominal gates, and Vout settling to 1.4 vs/2 + 1.2 mV."""
+    netlists(root)
+    shutil.copy(root / "cells.spice", folder / "cells.spice")
+    points = gate_points(end)
+    limit = 1.4 * VS / 2 + 1.2e-3
+    vout = [(0.0, limit + 0.05)]
+    for number, clock in enumerate(np.arange(3.0e-6, end, 2e-6)):
+        vout += [(clock, vout[-1][1]), (clock + 1e-9, limit + 0.05 * 0.7 ** (number + 1))]
+    points["vout"] = [(when, level / VS) for when, level in vout]
+    time, levels, supply = sampled(points, end, supply=lambda time: VS * np.minimum(time / 1e-6, 1.0))
+    nets = {"vs": supply, "vout": levels["vout"], "pad_c": levels["vout"], "clk": levels["z"],
+            "xdut.xsw.inner": supply - levels["z"]}
+    nets.update({f"xdut.xsw.{net}": levels[net] for net in figures.GATE_NETS})
+    nets["i(vsupply)"] = np.zeros(len(time))
+    write_raw(folder / "loop.raw", time, nets)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 3.0\nbinary raw file \"loop.raw\"\n"
+                                    "Total analysis time (seconds) = 52.0\n")
+
+
+def run_main(monkeypatch, capsys, folder, root, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(figures, "PROJECT_ROOT", str(root))
+    status = figures.main(["figures.py", bench])
+    lines = capsys.readouterr().out.splitlines()
+    return status, dict((name, float(value)) for name, value in (line.split(" = ") for line in lines))
+
+
+def test_loop_bench_prints_its_figures_and_removes_the_raw_file(tmp_path, monkeypatch, capsys):
+    folder, root = tmp_path / "run", tmp_path / "root"
+    folder.mkdir()
+    root.mkdir()
+    loop_files(folder, root)
+    status, found = run_main(monkeypatch, capsys, folder, root, "loop")
+    assert status == 0
+    assert found["vm_error_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert found["min_gap_ns"] == pytest.approx(2.0, abs=1e-3)
+    assert found["gap_zc_fall_z_fall_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert found["edge_ns"] == pytest.approx(25.0, abs=1e-3)
+    assert found["pulse_ns"] == pytest.approx(480.0, abs=1e-3)
+    assert found["overlap_ns"] == 0
+    assert found["vmax_device_v"] == pytest.approx(VS, abs=1e-9)
+    assert found["cpu_s_per_us"] == pytest.approx(2.0, abs=1e-6)
+    assert found["rail_excess_v"] == pytest.approx(0, abs=1e-12)
+    assert not (folder / "loop.raw").exists()
+
+
+def test_failed_bench_prints_nothing_and_keeps_its_raw_file(tmp_path, monkeypatch, capsys):
+    folder, root = tmp_path / "run", tmp_path / "root"
+    folder.mkdir()
+    root.mkdir()
+    loop_files(folder, root)
+    data = (folder / "loop.raw").read_bytes()
+    (folder / "loop.raw").write_bytes(data[:-16])
+    status, found = run_main(monkeypatch, capsys, folder, root, "loop")
+    assert status == 1 and found == {}
+    assert (folder / "loop.raw").exists()
+
+    (folder / "loop.raw").write_bytes(data)
+    with open(folder / "run.log", "a") as handle:
+        handle.write("doAnalyses: TRAN:  Timestep too small; time = 3.5e-06\ntran simulation(s) aborted\n")
+    status, found = run_main(monkeypatch, capsys, folder, root, "loop")
+    assert status == 1 and found == {}
+    assert (folder / "loop.raw").exists()
+
+
+def test_analysis_time_is_the_last_one_in_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 3.5\nTotal analysis time (seconds) = 41.25\n")
+    assert figures.cpu_seconds(str(log)) == 41.25
+    log.write_text("Total elapsed time (seconds) = 0.124\n")
+    with pytest.raises(BenchError):
+        figures.cpu_seconds(str(log))
 
 
 # noise
@@ -169,7 +582,6 @@ def test_ktc_and_band_share():
         figures.ktc(0, 27)
 
 
-# logs
 def test_log_values_and_missing_name(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("vout_1 = 2.31\nvout_2               =  2.3100e+00 targ\n")
@@ -218,25 +630,18 @@ def test_noise_estimate_scales_with_its_terms():
     share = 4e-12 / (4e-12 + 100e-15)
     assert gain == pytest.approx(sense / (share * 2e-12), rel=1e-9)
     assert 4.5 < gain < 5.7
-    assert loop_gain == pytest.approx(80e-6 * 440e-9 * share * 2e-12 / (32.5e-12 * sense), rel=1e-9)
+    assert loop_gain == pytest.approx(80e-6 * 490e-9 * share * 2e-12 / (32.5e-12 * sense), rel=1e-9)
     # a 100 uV sample at the input reaches the band as gain * 100 uV * sqrt(2 BW / fs)
-    expected = math.sqrt(quiet ** 2 + (gain * 100e-6 * figures.in_band_share(990, 1e6)) ** 2)
+    expected = math.sqrt(quiet ** 2 + (gain * 100e-6 * figures.in_band_share(990, 500e3)) ** 2)
     assert loud == pytest.approx(expected, rel=1e-9)
 
 
-def test_reset_field_takes_the_worst_pad_in_any_case(tmp_path, capsys):
+# reset
+def test_reset_field_takes_the_worst_pad_in_any_case(tmp_path):
     (tmp_path / "fields.txt").write_text("0 0.001 -0.002\n1 -0.03 0.004\n2 0.01 0.0\n")
-    figures.reset_figures(str(tmp_path))
-    out = capsys.readouterr().out
-    assert "reset_field_v = 0.03\n" in out
-    assert "field_stopped_low_v = 0.002\n" in out
+    found = figures.reset_figures(str(tmp_path))
+    assert found["reset_field_v"] == pytest.approx(0.03)
+    assert found["field_stopped_low_v"] == pytest.approx(0.002)
     (tmp_path / "fields.txt").write_text("0 0.001 -0.002\n1 -0.03 0.004\n")
     with pytest.raises(BenchError):
         figures.reset_figures(str(tmp_path))
-
-
-def test_drift_is_the_spread_in_either_order(tmp_path, capsys):
-    for text in ("-40 0.0010\n27 0.0004\n125 -0.0012\n", "-40 -0.0012\n27 0.0004\n125 0.0010\n"):
-        (tmp_path / "offsets.txt").write_text(text)
-        figures.drift_figures(str(tmp_path))
-        assert "drift_mv = 2.2\n" in capsys.readouterr().out

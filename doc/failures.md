@@ -26,19 +26,34 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 
 **Level shifter did not come up in the reset state.** With vdd_logic at 0 V the output settled at 0.82 V. The power-up pull on one latch node left the other floating. Weak cross-coupled NMOS keepers fixed it.
 
-**Bias kicks on ibias.** The current-starved mirrors kicked the shared bias net at every edge and stopped a run with a time step too small on ibias. The delay stages now mirror from a filtered copy of ibias (cell delay_bias).
+**First-cut ordering stages (replaced).** The first cut ordered the phases with current-starved delay stages fed from a filtered copy of ibias. They kicked the bias net, drove slow ramps into gates, pushed their starved nodes to 3.92 V at vs = 3.6 V and stopped ngspice at two corners. The clock-edge timing replaced them with static interlocks that read the gate nets, so none of these stages is left.
 
-**rhigh in the bias filter.** The operating point failed at ss_cold with a kit rhigh in the filter. A PMOS 0.3u/10u resistor replaced it.
+**Break-before-make gaps of 0.24 ns.** The first run of the interlocks at tt gave gaps of 0.24 to 0.46 ns, because an interlock gate and a driver take only a few hundred picoseconds. The first stage of every gate driver is now drawn at L = 1u and loaded with 60 fF of cap_cmim. The gaps are now 1.1 ns at tt and 1.75 ns at ss_hot (loop bench, schematic).
 
-**zp held for 94 ns.** The hold and settle delays had capacitors that were too large, so si came 119 ns after sl. They were reduced (hold 2.5u by 2.5u, settle 2u by 1u).
+**Stack ties drove their drains above vs (fixed).** The PMOS ties that held each NMOS stack node to the gate output put a p+ drain on the stack node. Channel charge from the stack kicked that node up to 0.73 V above vs (off_za and the NAND4 stack in a run of the switch network alone), the drain junction to the n-well conducted, and ngspice stopped with a time step too small on node vs. Every stack node is now discharged to its rail once a cycle by the logic itself, so the ties were removed, and the run of the switch network alone went through.
 
-**Starved nodes beyond the rails.** The high-impedance nodes of the current-starved stages are kicked by Miller coupling to 3.92 V at vs = 3.6 V, and the level-shifter latch nodes to -0.2 V. This is still open: weak keepers on those nodes are the planned fix.
+**Stack nodes kicked beyond the rails (open).** Without ties, a stack node that is isolated when a device next to it turns off takes half of that device's channel charge. The NMOS stacks of the interlock gates go to -0.83 V and the PMOS mid nodes to vs + 0.38 V (loop bench at tt), against the 0.1 V that the row rail_excess allows. Reordering the inputs moves the kick from one node to another. The fix still to be made is a tie to the device's own rail, gated by the complement of the input above the node, which conducts no junction current.
 
 ## Loop and benches
 
-**Floating stack nodes pumped beyond the rails.** The node between the two series NMOS of the three-input NAND that makes zp climbed cycle after cycle to 10.5 V on a 3.3 V supply, and others went to -0.47 V. With both devices off the node had no DC path, so gate coupling and the junction diode worked as a charge pump. A minimum device now ties each stack node to the gate output while the device below it is off (sw_nand2, sw_nand3, delay_gate).
+**Time step too small after clock edges.** The loop stopped with "timestep too small, trouble with node vs" a fraction of a nanosecond after a clock edge, at a different edge in every run. The causes were found one at a time by replacing parts of the loop with ideal stand-ins in copies of the deck (each run below is the loop bench, 26.1 us):
 
-**Time step too small in the ordering stages (open).** The loop stops with "timestep too small" a few nanoseconds after a clock edge, at a different cycle in every run, with about 1300 Newton iterations at the last time point, so Newton fails at any step size. The operating point fails at ss_cold. Each dump taken at the failure shows a current-starved ramp of the switch network passing the threshold of the driver that it feeds (zx into the z pad driver, sx into the s pad driver, zcx into the zc driver, the hold ramp into its driver). These were tried and only moved the failure:
+| Change | Result |
+|---|---|
+| all kit resistors and capacitors as ideal R and C | fails |
+| ideal inverter in place of the level shifters' 1.2 V input inverter | runs (switch network alone) |
+| phase generator replaced by ideal A and B sources, 1 ns or 30 ps edges | runs at tt, ss_cold and ff_cold, 1.6 to 2.0 s of CPU per us |
+| stack ties removed | the switch network alone runs |
+| sg13g2_tiehi removed from the phase generator (its inner nodes float) | tt runs |
+| kit flip-flops replaced by cross-coupled kit NAND gates | tt, ss_cold and ss_hot run, ff_cold fails |
+| reltol 5e-4, trtol 1 or 3, abstol 1e-9, trapezoidal, backward Euler | fails at one corner or more, or costs 4.0 to 8.5 s per us |
+| cshunt 1e-17 or 1e-16 | fails |
+| cshunt 1e-15 | runs at tt, ss_hot and ff_cold, fails at ss_cold |
+| cshunt 1e-14 | see the README for the corners |
+
+The benches run with method=gear, reltol=1e-3 and cshunt=1e-14, which puts 10 fF from every node to ground, inside the kit's devices too. It stands for the wire load of every net of the switch network and the logic, which the schematic has no other estimate for. The root cause inside the logic cells is not known.
+
+**Preset of H lost at power-up.** An .ic on H (and on the inner node of each C4 unit) read 1.30 V instead of 2.31 V at 1 us. While vs ramps from zero, the drain junction of the PMOS in SH is forward biased and discharges C4. Each bench now holds H and M at their presets through a bench switch that opens at 1.4 us, 200 ns before reset is released, while SH is open.
 
 | Change | Result |
 |---|---|
@@ -50,8 +65,6 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 | ideal gate drive of the nine switches | runs at tt and ff_cold (-0.37 and -0.31 mV at x = 0.4) |
 
 So the analog path and the phase generator converge and the ordering stages do not. A diagnostic copy of the kit's HV model with impact ionisation switched off made the switch network alone run at ff_cold, but not the loop at tt, so that is not the whole cause. Slow ramps into the same HV inverters converge in a deck of their own. The loop bench and the short tt benches use backward Euler (gear, maxord=1), which runs at tt and ss_hot at about 18 s of CPU per us of loop time. The longer benches use the trapezoidal method at about 4 s per us and run where it converges. The rows that do not run are listed in signoff/pending. The next step is a redesign of the ordering stages with no current-starved node driving a gate directly.
-
-**Simulation rate.** A .tran step of 2 ns caps the internal step and gave more than 8 s of CPU per us of loop time. A 10 ns step lets the edges refine the step where needed and gives about 3 to 4 s per us with the trapezoidal method. Backward Euler, which the loop bench needs, costs about 18 s per us, so the rate of 3 s per us is not met.
 
 **Noise bench read the total noise as a power.** The first noise run gave 7 mV on C3. `onoise_total` in ngspice is already in volts rms, and the bench took its square root a second time.
 

@@ -10,9 +10,10 @@ set num_threads=1
 set filetype=binary
 
 * x = 0 at each end of the range and at 27 C
+* The temperature is set after reset, which would restore the deck's own.
 foreach celsius -40 27 125
-  option temp=$celsius
   reset
+  option temp=$celsius
   tran 10n 26.1u uic
   write drift_{$celsius}.raw
   destroy all

@@ -27,8 +27,11 @@ foreach case 0 1 2
   end
   reset
   tran 10n 9.5u uic
-  meas tran field_a find v(pad_a,vout) at=9.4u
-  meas tran field_b find v(pad_b,vout) at=9.4u
+  meas tran pad_a_end find v(pad_a) at=9.4u
+  meas tran pad_b_end find v(pad_b) at=9.4u
+  meas tran vout_end find v(vout) at=9.4u
+  let field_a = pad_a_end - vout_end
+  let field_b = pad_b_end - vout_end
   echo "$case $&field_a $&field_b" >> fields.txt
   destroy all
 end

@@ -61,13 +61,13 @@ C {lab_pin.sym} 620 170 0 0 {name=l33 lab=vdd_logic}
 C {lab_pin.sym} 580 200 0 0 {name=l34 lab=in}
 C {lab_pin.sym} 620 230 0 0 {name=l35 lab=inb}
 C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vdd_logic}
-T {weak NMOS keepers so a pulled node also sets the other side} 800 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M10 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.6u/1u NMOS keepers, so a pulled node also sets the other side and the input kick stays within 0.1 V of vss} 800 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M10 l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l37 lab=qb}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 820 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M11 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=M11 l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l41 lab=q}
 C {lab_pin.sym} 980 200 0 0 {name=l42 lab=qb}
 C {lab_pin.sym} 1020 230 0 0 {name=l43 lab=vss}

@@ -19,7 +19,9 @@ TIMING_FROM = 4.0e-6
 LOW, HIGH = 0.1, 0.9
 
 # static points and settling
-SETTLED_STEP = 1e-6
+# ngspice leaves a few microvolts of sample-to-sample noise at reltol 1e-3 (up
+# to 9 uV in the start-up bench at tt), so steps below 20 uV count as settled.
+SETTLED_STEP = 20e-6
 SETTLE_BAND = 1e-3
 GAIN_REGION = (3e-3, 0.3)
 

@@ -25,20 +25,23 @@ xsense_s s off_s not_off_s on_s vs vss sw_sense
 xsense_si si off_si not_off_si on_si vs vss sw_sense
 
 * interlocks
+* In each NMOS stack the input that falls first in the cycle sits next to vss,
+* so a stack node left floating is near its gate's output, not near vss, and
+* the channel charge of the devices that open later cannot pull it below vss.
 * z: on after s is off, off after zc is off
-xgate_z ae off_s not_off_zc z_drive vs vss sw_aoi21
+xgate_z off_s ae not_off_zc z_drive vs vss sw_aoi21
 * zc: on after z, off after zr
-xgate_zc ae on_z not_off_zr zc_drive vs vss sw_aoi21
+xgate_zc on_z ae not_off_zr zc_drive vs vss sw_aoi21
 * zr: on after z, off first
-xgate_zr ae on_z zr_drive vs vss sw_nand2
+xgate_zr on_z ae zr_drive vs vss sw_nand2
 * za: on after zc and with zp off, off first
-xgate_za ae beb on_zc off_zp za_drive vs vss sw_nand4
+xgate_za on_zc ae off_zp beb za_drive vs vss sw_nand4
 * zp: on after za and si are off
-xgate_zp be off_za off_si zp_drive vs vss sw_nand3
+xgate_zp off_za off_si be zp_drive vs vss sw_nand3
 * s: on after z is off, off after si is off
-xgate_s aeb off_z not_off_si s_drive vs vss sw_aoi21
+xgate_s off_z aeb not_off_si s_drive vs vss sw_aoi21
 * si: on after zp is off
-xgate_si aeb beb off_zp si_drive vs vss sw_nand3
+xgate_si off_zp beb aeb si_drive vs vss sw_nand3
 
 * gate drivers
 xdrive_z z_drive z zb vs vss pad_driver

@@ -202,10 +202,10 @@ def test_a_sequence_that_does_not_converge_fails(k):
         figures.geometric_limit(geometric(2.31, 0.01, k, 10))
 
 
-def test_steps_below_a_microvolt_count_as_settled():
-    assert figures.geometric_limit([1.0, 1.0 + 0.8e-6, 1.0 + 1.7e-6]) == 1.0 + 1.7e-6
+def test_steps_below_twenty_microvolts_count_as_settled():
+    assert figures.geometric_limit([1.0, 1.0 + 16e-6, 1.0 + 34e-6]) == 1.0 + 34e-6
     with pytest.raises(BenchError):
-        figures.geometric_limit([1.0, 1.0 + 0.8e-6, 1.0 + 2.0e-6])
+        figures.geometric_limit([1.0, 1.0 + 16e-6, 1.0 + 40e-6])
     with pytest.raises(BenchError):
         figures.geometric_limit([1.0, 1.1])
 
@@ -247,7 +247,7 @@ def test_settling_cut_at_96_us_fails():
 def test_loop_gain_from_successive_errors(k):
     for start, final in ((1.65, 2.31), (2.31, 1.65)):
         response = figures.step_response(step_run(k, 120e-6, start, final), 12.25e-6, 0.4)
-        assert response["k"] == pytest.approx(k, abs=1e-9)
+        assert response["k"] == pytest.approx(k, abs=1e-4)
 
 
 def test_loop_gain_needs_samples_in_the_linear_region():

@@ -15,7 +15,7 @@ where x is the proof-mass displacement as a share of the gap. The loop keeps equ
       C1 from pad_a to N                                    |
    pad_b ---------+---SBO(z)--- Vout                        Cc
       C2 from N   |                                         |
-   vss ---SBG(s)--+                  VR ---SR(za)--- P -----+
+   vss ---SBG(s)--+                  VR ---SR(zr)--- P -----+
                                                      |
                                                   [+ OTA ]--- O ---SH(si)--- H ---[buffer]--- Vout
                                          +------- [- OTA ]    |              |
@@ -24,19 +24,37 @@ where x is the proof-mass displacement as a share of the gap. The loop keeps equ
                                          |                                   |
                                          C3 --- vss                         vss
 
-   clk, rst_n ---> phasegen (6 sg13g2 cells, 1.2 V) ---> zl, sl ---> level shifters
-              ---> ordering stages ---> z, zc, za, zp, s, si at the vs level
+   clk, rst_n ---> phasegen (15 sg13g2 cells, 1.2 V) ---> A, B ---> level shifters
+              ---> decode and interlocks ---> z, zc, zr, za, zp, s, si at the vs level
 ```
 
-In phase z the pads and the sense node N sit at Vout, P is reset to VR and the OTA follows into C3 through SZ. In phase s pad A goes to vs and pad B to vss, N moves by the charge imbalance, and after the pad edges have settled the OTA integrates onto C4 through SH. The buffer copies H to Vout inside the loop, so its offset cancels.
+One sample takes two clock periods, in four sub-phases of 500 ns. The phase generator makes a two-bit Gray count: A is taken while clk is high (A = not B) and B while clk is low (B = A), so only one of them changes at any clock edge.
+
+| Sub-phase | clk | A B | Switches on | What happens |
+|---|---|---|---|---|
+| a | high | 1 0 | z, zc, zr, za | pads and N at Vout, P at VR, the OTA follows VR into C3 through SZ |
+| p | low | 1 1 | z, zc, zr, zp | C3 holds, O is parked on Vout, Vout recovers from the pad kick |
+| c | high | 0 1 | s, zp | pad A to vs, pad B to vss, N moves by the charge imbalance and settles |
+| i | low | 0 0 | s, si | the OTA integrates onto C4 through SH, Vout is read at the end |
+
+The buffer copies H to Vout inside the loop, so its offset cancels. At each clock edge the switch network orders the changes with static interlocks, each of which reads the gate net of the switch it waits for, so a switch closes only after the one before it has fully opened.
+
+| Edge | Order |
+|---|---|
+| a to p | za off, then zp on |
+| p to c | zr off, then zc off, then z off, then s on |
+| c to i | zp off, then si on |
+| i to a | si off, then s off, then z on, then zc and zr on, then za on |
+
+While rst_n is low, A is set and B cleared at once, which is sub-phase a. The release is synchronised to a rising edge. A clock-loss timer forces sub-phase a once s has lasted about 5 us, and it restarts in every z. Without vdd_logic the level shifters come up in sub-phase a.
 
 | Block | File | Contents |
 |---|---|---|
 | ota | cells/ota.sch | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
-| caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 32.5 pF, Cc = 4.0 pF, C_att = 3.0 pF |
-| switch network | spice/switches.spice over cells/tg_*, level_shifter*, delay_*, pad_driver, sw_* | nine transmission gates with half-size dummies, level shifters, pad drivers, current-starved ordering stages |
-| phasegen | logic/phasegen.sv | reset synchroniser, phase request and non-overlap pair, 6 kit cells |
+| caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
+| switch network | spice/switches.spice over cells/tg_*, level_shifter*, pad_driver, sw_*, clock_timer | nine transmission gates with half-size dummies, level shifters, decode, interlocks, gate drivers and the clock-loss timer |
+| phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
 
 ## Ports
@@ -47,11 +65,11 @@ In phase z the pads and the sense node N sit at Vout, P is reset to VR and the O
 | vdd_logic | supply | 1.08 to 1.32 V | phase generator and level-shifter inputs |
 | vss | ground | | |
 | ibias | input | 10 uA drawn out | bias reference |
-| clk | input | 1 MHz, 1.2 V | sampling clock, phase z while high |
-| rst_n | input | 1.2 V | active-low reset, forces phase z at once, released on a rising clk edge |
+| clk | input | 1 MHz, 1.2 V | sampling clock, one sample every two periods |
+| rst_n | input | 1.2 V | active-low reset, forces sub-phase a at once, released on a rising clk edge |
 | pad_a, pad_b | analog | vss to vs | fixed electrodes of C1 and C2 |
 | pad_c | analog | about Vout | proof mass, node N |
-| vout | output | 0.1 to 0.9 of vs | valid at the end of phase s, 20 pF load |
+| vout | output | 0.1 to 0.9 of vs | valid at the end of sub-phase i, 20 pF load |
 
 ## Results
 

@@ -32,7 +32,9 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 
 **Stack ties drove their drains above vs (fixed).** The PMOS ties that held each NMOS stack node to the gate output put a p+ drain on the stack node. Channel charge from the stack kicked that node up to 0.73 V above vs (off_za and the NAND4 stack in a run of the switch network alone), the drain junction to the n-well conducted, and ngspice stopped with a time step too small on node vs. Every stack node is now discharged to its rail once a cycle by the logic itself, so the ties were removed, and the run of the switch network alone went through.
 
-**Stack nodes kicked beyond the rails (open).** Without ties, a stack node that is isolated when a device next to it turns off takes half of that device's channel charge. The NMOS stacks of the interlock gates go to -0.83 V and the PMOS mid nodes to vs + 0.38 V (loop bench at tt), against the 0.1 V that the row rail_excess allows. Reordering the inputs moves the kick from one node to another. The fix still to be made is a tie to the device's own rail, gated by the complement of the input above the node, which conducts no junction current.
+**Stack nodes kicked beyond the rails.** Without ties, a stack node that is isolated when a device next to it opens takes half of that device's channel charge. The NMOS stacks of the interlock gates went to -0.83 V and the PMOS mid nodes to vs + 0.38 V (loop bench at tt). Each stack is now ordered so that the input that falls first in the cycle sits next to vss (and, in the AND-OR gates, the PMOS pair that rises first sits next to vs). A node left floating then sits near the gate's output, and the later kicks cannot take it beyond a rail. The largest excursion at tt fell to 0.10 V, at the latch node of the B level shifter. Keepers of 0.6u/1u in place of 0.3u/1u took it to 0.08 V, and the level shifters still switch at ss_cold with a 1.08 V input (1.38 ns falling delay).
+
+**Loop gain below 0.2 with the strays present.** With C4 = 32.5 pF the step bench gave k = 0.15 at ss_hot, 0.19 at ss_cold and 0.20 at tt with both strays at maximum. C4 is now four 60 um units (21.6 pF), which raises k by 1.5 times.
 
 ## Loop and benches
 
@@ -69,3 +71,10 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Noise bench read the total noise as a power.** The first noise run gave 7 mV on C3. `onoise_total` in ngspice is already in volts rms, and the bench took its square root a second time.
 
 **Reset bench measured nothing.** The first whole run gave no reset_field figure at tt and ss_hot although the transient finished. ngspice read `v(pad_a, vout)` in a `meas ... find` as a WHEN clause because of the space. The measures now read `v(pad_a,vout)`.
+
+**Drift bench ran every temperature at 27 C.** The first run gave the same offset to every digit at -40, 27 and 125 C. The bench set the temperature and then called reset, which restores the deck's own temperature. The temperature is now set after reset.
+
+**Start-up read the simulator's noise as non-convergence.** The start-up bench failed its static reader at tt with a last step of -1.54 uV after -1.05 uV. Over the last 14 samples the steps scatter between -6 and +9 uV, which is the numerical noise of ngspice at reltol 1e-3 once the loop has settled. Steps below 20 uV now count as settled, which is 1 % of the smallest static budget (the 1.65 mV of the INL row).
+
+**Reset bench measured nothing after the save list.** With the transient benches saving only the listed nets, `meas ... find v(pad_a,vout)` had no vector to read. The bench now measures each net and takes the difference.
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan. Each finding below is a failing case that they showed, with the fix taken into the design and the run that covers it. A second review added case S1.
+The plan was reviewed before design by reviewers who saw only the specification and the plan. Each finding below is a failing case that they showed, with the fix taken into the design and the run that covers it. A second review added case S1, and the review of the clock-edge timing added T1 to T6.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - R5
      - Phase gaps made of kit delay cells cost 7.7 s of CPU per us, so CI would take over an hour.
      - serious
-     - Presets on C4, reading Vout at the end of s of the last two cycles, at most 15 logic cells, ordering delays as current-starved HV stages, rate measured.
-     - the rate and CI time in the README
+     - Every long interval comes from the clock edges, the logic is 15 kit cells, H and M are preset, and each static point is read as the geometric limit of its last samples. The rate is measured at every landing.
+     - figure cpu_s_per_us of every transient bench; the rate and CI time in the README
    * - R6
      - With C4 = 25 pF the loop gain reaches 1.04 at ff_cold with no strays, and the benches only had full strays.
      - serious
@@ -55,30 +55,60 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - R9
      - With vs up and vdd_logic absent a level-shifter latch settled with both outputs high, so pad switches conducted 0.84 mA and the gaps saw a DC field.
      - serious
-     - The level shifters come up in the reset state (z, za, zc on) without vdd_logic.
+     - The level shifters come up in sub-phase a (A high, B low) without vdd_logic.
      - bench level_shifter (powerup_ok); the sequencing run with vdd_logic 50 us late (not run yet, listed)
    * - R10
      - A level shifter sized at tt never switched at ss_cold with a 1.08 V input.
      - serious
-     - Level-shifter bench at all four corners before landing, and the gaps set from the skews at ss_cold and ff_cold.
-     - bench level_shifter at four corners; min_gap_ns of every transient bench
+     - Level-shifter bench at all four corners, and break-before-make interlocks that read the gate nets, so the gaps do not depend on the shifters' skew.
+     - bench level_shifter at four corners; row switch_gap (min_gap_ns of the loop bench)
    * - R11
      - An asynchronous reset released while clk is high ended z with no zp, and asserted in mid-s it overlapped switches.
      - minor
-     - The release of rst_n is synchronised to clk and lands on a rising edge, where clk already asks for z.
-     - the logic bench (not built yet, listed); the release sweep on transistors (not run yet, listed)
+     - rst_n sets A and clears B at once, and its release is synchronised to a rising edge. The interlocks order every switch at the forced change.
+     - the logic bench (not built yet, listed); the release sweep on transistors (not run yet, listed); row reset_field
    * - R12
      - With no pad strays, SC closing before the pad switches drives pad B below vss at start-up.
      - minor
-     - At the start of z the pad switches close before SC.
-     - bench startup with the stray-free sensor
+     - zc turns on only once the z gate net is fully on.
+     - bench startup with the stray-free sensor; row rail_excess
    * - R13
      - A gap made of 0.24 ns kit delay cells needs about 48 cells.
      - minor
-     - The logic makes only z and s with a short non-overlap, and the switch network makes the ordering.
-     - cell count in the README; min_gap_ns
+     - The logic makes only the Gray count A, B, and the switch network orders the switches with static interlocks.
+     - cell count in the README; row switch_gap
    * - S1
      - With rst_n low and clk stopped, reset never reaches the start of z, so the pads can stay at vs and vss with N floating and the mass sticks.
      - serious
-     - rst_n low forces the request for z at once, ahead of the non-overlap pair, and only its release is synchronised.
-     - the phase-generator run with clk stopped at each level (not in CI yet, listed)
+     - rst_n low sets A and clears B at once through the latches' own set and clear inputs, with no clock.
+     - row reset_field (bench reset: clock stopped low, stopped high, and power-up with no clock)
+   * - T1
+     - With SR opened at the end of a, Cc samples Vout 485 ns after the pad kick, while a buffer that settles in 800 ns still has 1.5 mV of a 4 pC kick left, 4.9 mV of offset with 1.5 pF on pad A only.
+     - serious
+     - SR has its own phase zr, on through a and p, and opens first at the p to c edge, so Cc samples Vout 985 ns after the kick.
+     - rows offset and sensitivity; the runs at ss_hot and ff_cold comparing Vout at the ends of a and p (not run yet, listed)
+   * - T2
+     - A clock stopped in c or i, or vdd_logic lost while the shifters hold c or i, leaves the pads at vs and vss with N floating, and the mass snaps in.
+     - serious
+     - A timer (rhigh onto cap_cmim, restarted while A is high) forces sub-phase a once s has lasted about 5 us.
+     - the freeze runs at ss_hot and ff_cold (not run yet, listed); the model case (not built yet, listed)
+   * - T3
+     - A decode of the divider and the clock level passes through a wrong sub-phase at the edge where both change, which can pulse za while zp is on.
+     - serious
+     - A two-bit Gray count (A while clk is high, B while clk is low), so one decode input changes at any edge. SZ, SP and SH are interlocked pairwise.
+     - rows switch_pulse and switch_overlap (pulse_ns and overlap_ns of the loop bench at every corner)
+   * - T4
+     - The step bench could observe at most 96 us after the step against a 100 us row, and the start-up bench ran 80 us against 200 us.
+     - serious
+     - Each step case runs 120 us past the step and each start-up case 148 us past reset, the final value is the geometric limit of the samples, and both measures fail when a run ends unsettled.
+     - rows settling, overshoot and startup; the unit test of the settling measure at k = 0.125 (104 us, and a failure when cut at 96 us)
+   * - T5
+     - A preset at the ideal value makes a static point read only 1 - (1 - k)^n of its real error, so a true -1.08 % gain error read -0.97 %.
+     - serious
+     - Each static point is the geometric limit of its last three end-of-i samples, and a point whose steps do not shrink fails.
+     - unit tests of the reader at k = 0.125, 0.15, 0.8 and 1.5 of both signs and on a sequence that does not converge; rows offset, sensitivity, inl, function
+   * - T6
+     - The CI budget counted the 16 offset samples at tt only.
+     - none
+     - None needed, because a row with samples and no corners draws its samples at the typical corner.
+     - the CI time in the README

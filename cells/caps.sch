@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {C3: 4 x 40.8 um units, 10.0 pF} -20 -120 0 0 0.25 0.25 {}
-T {C4: 4 x 60 um units, 21.6 pF, keeps the loop gain k at x = 0.4 within 0.2 to 0.95 over corners and strays} 380 -120 0 0 0.25 0.25 {}
+T {C4: 3 x 60 um and one 40 um unit, 18.6 pF, keeps the loop gain k at x = 0.4 within 0.2 to 0.95 over corners and strays} 380 -120 0 0 0.25 0.25 {}
 T {Cc: 51.6 um, 4.0 pF, bottom plate on the driven node n} 1000 -120 0 0 0.25 0.25 {}
 T {C_att: 44.7 um, 3.0 pF on n} 1200 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=m}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4_3 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=h}
 C {lab_pin.sym} 600 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C4_4 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C4_4 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l15 lab=h}
 C {lab_pin.sym} 700 30 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Tapered driver for a pair of pad switches, enb leads en by one stage} 0 -300 0 0 0.3 0.3 {}
-T {first stage at L = 1u into 60 fF, about 1.5 ns, which sets the break-before-make gap} 0 60 0 0 0.2 0.2 {}
+T {first stage at L = 1u into 30 fF, about a nanosecond, which sets the break-before-make gap} 0 60 0 0 0.2 0.2 {}
 T {4u/2u output stages for about 60 fF of switch gates} 800 60 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -240 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -200 0 0 {name=p2 lab=en}
@@ -52,6 +52,6 @@ C {lab_pin.sym} 1420 -30 0 0 {name=lM8d lab=en}
 C {lab_pin.sym} 1380 0 0 0 {name=lM8g lab=off}
 C {lab_pin.sym} 1420 30 0 0 {name=lM8s lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=lM8b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CDELAY model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CDELAY model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=lCDp lab=on}
 C {lab_pin.sym} 1600 30 0 0 {name=lCDm lab=vss}

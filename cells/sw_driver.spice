@@ -1,10 +1,10 @@
 * Gate driver for a small switch
 
 .subckt sw_driver in en enb vs vss
-* first stage at L = 1u into 60 fF, about 1.5 ns, which sets the break-before-make gap
+* first stage at L = 1u into 30 fF, about a nanosecond, which sets the break-before-make gap
 XMONP on in vs vs sg13_hv_pmos w=1.2u l=1u ng=1 m=1
 XMONN on in vss vss sg13_hv_nmos w=0.6u l=1u ng=1 m=1
-XCDELAY on vss cap_cmim w=6e-6 l=6e-6 m=1
+XCDELAY on vss cap_cmim w=4.5e-6 l=4.5e-6 m=1
 XMOFFP off on vs vs sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
 XMOFFN off on vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 

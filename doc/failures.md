@@ -28,13 +28,13 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 
 **First-cut ordering stages (replaced).** The first cut ordered the phases with current-starved delay stages fed from a filtered copy of ibias. They kicked the bias net, drove slow ramps into gates, pushed their starved nodes to 3.92 V at vs = 3.6 V and stopped ngspice at two corners. The clock-edge timing replaced them with static interlocks that read the gate nets, so none of these stages is left.
 
-**Break-before-make gaps of 0.24 ns.** The first run of the interlocks at tt gave gaps of 0.24 to 0.46 ns, because an interlock gate and a driver take only a few hundred picoseconds. The first stage of every gate driver is now drawn at L = 1u and loaded with 60 fF of cap_cmim. The gaps are now 1.1 ns at tt and 1.75 ns at ss_hot (loop bench, schematic).
+**Break-before-make gaps of 0.24 ns.** The first run of the interlocks at tt gave gaps of 0.24 to 0.46 ns, because an interlock gate and a driver take only a few hundred picoseconds. The first stage of every gate driver is now drawn at L = 1u and loaded with cap_cmim. With 60 fF the gaps were 1.1 to 2.9 ns over the corners, and with the 30 fF of cshunt on every node as well, the i to a edge took 27.6 ns at ss_hot against 30 ns. The load is now 30 fF.
 
 **Stack ties drove their drains above vs (fixed).** The PMOS ties that held each NMOS stack node to the gate output put a p+ drain on the stack node. Channel charge from the stack kicked that node up to 0.73 V above vs (off_za and the NAND4 stack in a run of the switch network alone), the drain junction to the n-well conducted, and ngspice stopped with a time step too small on node vs. Every stack node is now discharged to its rail once a cycle by the logic itself, so the ties were removed, and the run of the switch network alone went through.
 
 **Stack nodes kicked beyond the rails.** Without ties, a stack node that is isolated when a device next to it opens takes half of that device's channel charge. The NMOS stacks of the interlock gates went to -0.83 V and the PMOS mid nodes to vs + 0.38 V (loop bench at tt). Each stack is now ordered so that the input that falls first in the cycle sits next to vss (and, in the AND-OR gates, the PMOS pair that rises first sits next to vs). A node left floating then sits near the gate's output, and the later kicks cannot take it beyond a rail. The largest excursion at tt fell to 0.10 V, at the latch node of the B level shifter. Keepers of 0.6u/1u in place of 0.3u/1u took it to 0.08 V, and the level shifters still switch at ss_cold with a 1.08 V input (1.38 ns falling delay).
 
-**Loop gain below 0.2 with the strays present.** With C4 = 32.5 pF the step bench gave k = 0.15 at ss_hot, 0.19 at ss_cold and 0.20 at tt with both strays at maximum. C4 is now four 60 um units (21.6 pF), which raises k by 1.5 times.
+**Loop gain below 0.2 with the strays present.** With C4 = 32.5 pF the step bench gave k = 0.15 at ss_hot, 0.19 at ss_cold and 0.20 at tt with both strays at maximum. Four 60 um units (21.6 pF) gave only 0.198 at ss_hot, because k does not scale exactly with 1/C4 while the OTA slews in the first samples. C4 is now three 60 um units and one 40 um unit (18.6 pF).
 
 ## Loop and benches
 
@@ -51,9 +51,11 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 | reltol 5e-4, trtol 1 or 3, abstol 1e-9, trapezoidal, backward Euler | fails at one corner or more, or costs 4.0 to 8.5 s per us |
 | cshunt 1e-17 or 1e-16 | fails |
 | cshunt 1e-15 | runs at tt, ss_hot and ff_cold, fails at ss_cold |
-| cshunt 1e-14 | see the README for the corners |
+| cshunt 1e-14 | the loop runs at every corner, the step and start-up benches stop at ff_cold |
+| wire loads of 20 fF on a, b, clk and rst_n alone, with cshunt 1e-14 | the step bench still stops at ff_cold |
+| cshunt 3e-14 | the step bench runs at ff_cold |
 
-The benches run with method=gear, reltol=1e-3 and cshunt=1e-14, which puts 10 fF from every node to ground, inside the kit's devices too. It stands for the wire load of every net of the switch network and the logic, which the schematic has no other estimate for. The root cause inside the logic cells is not known.
+The failing point is always a clock edge, and the node that ngspice names is the supply that carries the most devices (vs, or vdd_logic once vs is driven without its 1 ohm). Newton fails at any step, which points to device charges that are too coarse for the smallest steps rather than to one circuit node. The benches run with method=gear, reltol=1e-3 and cshunt=3e-14, which puts 30 fF from every node to ground, inside the kit's devices too. It stands for the wire load of every net, which the schematic has no other estimate for, and it slows every gate of the switch network, so the gaps and edge times in the README include it. The root cause is not known.
 
 **Preset of H lost at power-up.** An .ic on H (and on the inner node of each C4 unit) read 1.30 V instead of 2.31 V at 1 us. While vs ramps from zero, the drain junction of the PMOS in SH is forward biased and discharges C4. Each bench now holds H and M at their presets through a bench switch that opens at 1.4 us, 200 ns before reset is released, while SH is open.
 
@@ -77,4 +79,8 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Start-up read the simulator's noise as non-convergence.** The start-up bench failed its static reader at tt with a last step of -1.54 uV after -1.05 uV. Over the last 14 samples the steps scatter between -6 and +9 uV, which is the numerical noise of ngspice at reltol 1e-3 once the loop has settled. Steps below 20 uV now count as settled, which is 1 % of the smallest static budget (the 1.65 mV of the INL row).
 
 **Reset bench measured nothing after the save list.** With the transient benches saving only the listed nets, `meas ... find v(pad_a,vout)` had no vector to read. The bench now measures each net and takes the difference.
+
+**First samples off by 100 mV at ff_cold.** At ff_cold one linearity point did not converge in 12 samples (steps of -56 and -58 uV), because the first sample was off by 100 mV and the error then decayed in two modes. The VR divider lags the supply ramp by about a microsecond when cold, so Cc stored Vout minus a VR that was still 50 mV low when the first sub-phase c began. The benches now preset VR with H and M.
+
+**Clock-loss timer stopped ngspice at ff_cold.** In the freeze bench at ff_cold, ngspice stopped with a time step too small at 11.5 us, where the timer's ramp crosses the threshold of its detector. A 0.3u/1u pull-up from forceb onto the ramp now latches the detector once it starts to switch, and the reset device overpowers it when A returns. The bench still stops at 11.3 us at ff_cold, in the forced change to sub-phase a. It runs at ss_hot, where the timer acts after 6.6 us of phase s. This stays open in the pending list.
 

@@ -5,17 +5,20 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
+DRAWN := ota sw_array
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen saves loop test check clean
-all: netlists phasegen saves
+.PHONY: all netlists phasegen saves layout pictures loop test check clean
+all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
 
@@ -34,6 +37,19 @@ saves: build/saves.spice
 
 build/saves.spice: $(NETLISTS) spice/switches.spice spice/laurel.spice scripts/figures.py
 	$(PYTHON) scripts/figures.py saves $(NETLISTS) > $@
+
+# Draw a leaf cell with its Magic script
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+# Draw the committed pictures of the layouts
+pictures: $(DRAWN:%=doc/img/%_layout.png)
+
+doc/img/%_layout.png: build/layout/%.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
 
 # Copy a hand-written leaf cell
 build/cells/%.spice: cells/%.spice
@@ -62,6 +78,7 @@ check: all test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf build

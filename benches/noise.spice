@@ -17,9 +17,10 @@ lfeed o_hold m_hold 1g
 cfeed m_hold 0 1
 
 * C3 of the autozero and C4 of the integration from the capacitor array
-xcaps m_zero o_hold n_idle p_idle 0 caps
+xcaps m_zero o_hold n_idle p_idle 0 vr_idle caps
 rn_idle n_idle 0 1meg
 rp_idle p_idle 0 1meg
+rvr_idle vr_idle 0 1meg
 
 * transconductance: output held at its operating point
 xgm vs 0 ibias p_gm m_gm o_gm vr_gm ota

@@ -13,7 +13,7 @@ set filetype=binary
 foreach rail 0 1
   alterparam hold=$rail
   reset
-  tran 10n 150.1u uic
+  tran 10n 100.1u uic
   write start_{$rail}.raw
   destroy all
 end

@@ -13,6 +13,7 @@ C {iopin.sym} -200 -180 0 0 {name=p2 lab=h}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=n}
 C {iopin.sym} -200 -140 0 0 {name=p4 lab=p}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=vss}
+C {iopin.sym} -200 -100 0 0 {name=p6 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C3_1 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=m}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
@@ -43,3 +44,13 @@ C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=n}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CATT model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l23 lab=n}
 C {lab_pin.sym} 1200 30 0 0 {name=l24 lab=vss}
+T {C_VR: 3 x 60 um units, 16.2 pF on VR, so the charge that SR returns from P each cycle moves VR by a sixth of the step of P} 1400 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CVR_1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l25 lab=vr}
+C {lab_pin.sym} 1400 30 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CVR_2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l27 lab=vr}
+C {lab_pin.sym} 1500 30 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CVR_3 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l29 lab=vr}
+C {lab_pin.sym} 1600 30 0 0 {name=l30 lab=vss}

@@ -40,8 +40,8 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - R6
      - With C4 = 25 pF the loop gain reaches 1.04 at ff_cold with no strays, and the benches only had full strays.
      - serious
-     - C4 of 32.5 pF, and the step bench runs with strays at maximum and absent.
-     - rows settling and overshoot
+     - C4 of 18.6 pF, rows loop_gain_strays (k of 0.2 or more) and loop_gain_bare (0.95 or less), and the step bench runs with strays at maximum and absent.
+     - rows settling, overshoot, loop_gain_strays and loop_gain_bare
    * - R7
      - The OTA output node kicks C3 when z starts, and 2.6 time constants in za leave 2.5 mV at Vout.
      - serious
@@ -100,7 +100,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
    * - T4
      - The step bench could observe at most 96 us after the step against a 100 us row, and the start-up bench ran 80 us against 200 us.
      - serious
-     - Each step case runs 120 us past the step and each start-up case 148 us past reset, the final value is the geometric limit of the samples, and both measures fail when a run ends unsettled.
+     - Each step case runs 120 us past the step and each start-up case 98 us past reset, the final value is the geometric limit of the samples, and both measures fail when a run ends unsettled.
      - rows settling, overshoot and startup; the unit test of the settling measure at k = 0.125 (104 us, and a failure when cut at 96 us)
    * - T5
      - A preset at the ideal value makes a static point read only 1 - (1 - k)^n of its real error, so a true -1.08 % gain error read -0.97 %.

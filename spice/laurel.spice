@@ -11,8 +11,8 @@ xsw vs vss vdd_logic ibias a b vout vr pad_a pad_b pad_c p m o h switches
 * autozeroed OTA with its bias and VR
 xota vs vss ibias p m o vr ota
 
-* C3 on M, C4 on H, Cc from N to P, C_att on N
-xcaps m h pad_c p vss caps
+* C3 on M, C4 on H, Cc from N to P, C_att on N, C_VR on VR
+xcaps m h pad_c p vss vr caps
 
 * output buffer, unity gain
 xbuf vs vss ibias h vout vout buffer

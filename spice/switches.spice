@@ -52,15 +52,7 @@ xdrive_zp zp_drive zp zpb vs vss sw_driver
 xdrive_s s_drive s sb vs vss pad_driver
 xdrive_si si_drive si sib vs vss sw_driver
 
-* switches
-xsao pad_a vout z zb vs vss tg_pad_out
-xsbo pad_b vout z zb vs vss tg_pad_out
-xsav pad_a vs s sb vs vss tg_pad_vs
-xsbg pad_b vss s sb vs vss tg_pad_vss
-xsc n vout zc zcb vs vss tg_sense
-xsr p vr zr zrb vs vss tg_ref
-xsz o m za zab vs vss tg_zero
-xsp o vout zp zpb vs vss tg_out
-xsh o h si sib vs vss tg_out
+* switches, one drawn leaf cell
+xswitches pad_a pad_b vout n p vr o m h z zb s sb zc zcb zr zrb za zab zp zpb si sib vs vss sw_array
 
 .ends switches

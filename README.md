@@ -50,10 +50,10 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 | Block | File | Contents |
 |---|---|---|
-| ota | cells/ota.sch | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors |
+| ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
 | caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
-| switch network | spice/switches.spice over cells/tg_*, level_shifter*, pad_driver, sw_*, clock_timer | nine transmission gates with half-size dummies, level shifters, decode, interlocks, gate drivers and the clock-loss timer |
+| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), level shifters, decode, interlocks, gate drivers and the clock-loss timer |
 | phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
 
@@ -73,43 +73,51 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet). They come from the whole run of `.ci/run` on a clean clone of commit 59efe89 on 2026-12-23, which ended SIGNOFF OPEN. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
+The loop benches simulate the extracted OTA and switch array (capacitance only) with every other block as its schematic, with junction areas and the estimated wire loads of the top level. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| function_typ, Vout - 1.4·vs/2 at x = 0.4 | ±15 mV | -0.54 mV | | | |
-| function, the same at every corner | ±15 mV | -0.54 mV | no value (1) | -1.58 mV | no value (1) |
-| offset at x = 0, 16 mismatch samples | ±6 mV | 0.10 to 0.43 mV in 14 samples, 2 with no value (1) | | | |
-| offset_drift, -40 to 125 C | < 3 mV | 0.11 mV | | | |
-| inl, sensitivity, settling, overshoot, startup | | no value (1) | no value (1) | no value (1) | no value (1) |
-| noise, 10 Hz to 1 kHz (estimate) | < 50 uV | 21.6 uV | 18.6 uV | 25.6 uV | 18.9 uV |
-| supply_current, both rails at 3.3 V | < 300 uA | 183 uA | | | |
-| buffer_stability, phase margin | >= 60 deg | 70.3 | 79.7 | 72.6 | 66.3 |
-| ota_stability, phase margin | >= 60 deg | 87.0 | 87.0 | 87.0 | 86.9 |
-| ota_output_error (own row) | <= 0.15 mV | 0.037 | 0.024 | 0.022 | 0.083 |
+The table is filled from the clean-clone CI run of this design, named in its first line, once that run has ended. Until then the per-bench runs below were made with `signoff sim signoff/laurel.toml BENCH --corner CORNER` on this design.
 
-(1) ngspice stops with a time step too small in the ordering stages of the switch network, or fails the operating point at ss_cold. The item is listed in signoff/pending.
-
-The smallest gap between phases at the switch gates was 2.18 ns at tt and 2.10 ns at ss_hot in the loop bench, and the largest voltage between any two saved nets was 3.41 V at tt. With x = 0 the offset at the three temperatures was 0.20, 0.17 and 0.09 mV.
+| Bench, corner | Figures |
+|---|---|
+| loop, tt | Vout error 0.21 mV at x = 0.4, smallest gap 2.69 ns, longest edge 16.0 ns, rail excess 0.044 V |
+| step, ff_cold | k = 0.48 with strays and 0.82 without, settling 29.8 us, overshoot 0.0004 % |
+| startup, ff_cold | 42.4 us |
 
 ## Simulation rate and CI time
 
-The loop bench runs with backward Euler (gear, maxord=1), because the trapezoidal method and second-order gear stop in the ordering stages (see "Switch network" in the design failures). On its own at tt it costs 18.0 s of CPU per us of loop time, 6 times the budget of 3 s per us, and 25.7 s per us with eight runs sharing the machine. The trapezoidal method costs about 4 s per us where it converges. The whole CI run above took 43 minutes on 8 cores, of which the sign-off run took 41.
+The benches run with method=gear, reltol=1e-3 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, with one other run on the machine, cost 3.11 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt`), against the 3 s per us allowed, so the rate stands in signoff/pending. Every transient bench prints the same figure.
 
-The phase generator synthesises to 6 kit cells (two sg13g2_dfrbpq_1, sg13g2_nand2b_1, sg13g2_nor2b_1, sg13g2_nor2_1 and sg13g2_tiehi).
+The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 
 ## Level shifters
 
-Each logic phase is shifted from vdd_logic to vs by a cross-coupled latch whose input devices overpower a weak PMOS latch, with cross-coupled NMOS keepers and a weak pull from the bias that sets the reset state (z on, s off) when vdd_logic is absent. The table comes from benches/level_shifter.spice at the four corners on the schematic, with the input through 200 ohm and 1 ns edges.
+Each of A and B is shifted from vdd_logic to vs by a cross-coupled latch whose input devices overpower a weak PMOS latch. Cross-coupled NMOS keepers (0.6u/1u) and a weak pull from the bias set the state of sub-phase a (A high, B low) when vdd_logic is absent. The table comes from benches/level_shifter.spice on the schematic, run with ngspice at each corner's model sections, with the input through 200 ohm and 1 ns edges.
 
-| Corner | zl shifter rise / fall (ns) | sl shifter rise / fall (ns) | Reset state without vdd_logic |
+| Corner | A shifter rise / fall (ns) | B shifter rise / fall (ns) | Sub-phase a without vdd_logic |
 |---|---|---|---|
-| tt | 0.62 / 1.00 | 0.64 / 0.98 | yes |
-| ss_cold | 0.82 / 1.24 | 0.84 / 1.20 | yes |
-| ss_hot | 0.94 / 1.76 | 0.97 / 1.67 | yes |
-| ff_cold | 0.45 / 0.65 | 0.46 / 0.64 | yes |
+| tt | 0.66 / 1.15 | 0.67 / 1.12 | yes |
+| ss_cold | 0.88 / 1.38 | 0.90 / 1.34 | yes |
+| ss_hot | 1.02 / 2.00 | 1.05 / 1.90 | yes |
+| ff_cold | 0.47 / 0.73 | 0.48 / 0.72 | yes |
 
-The ordering stages that follow use break-before-make interlocks on the actual gate nets, so the gaps do not depend on the skew between the two shifters.
+The interlocks that follow read the gate nets of the switches, so the gaps do not depend on the skew between the two shifters.
+
+## Layout
+
+The OTA and the nine switches are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/ota.toml, signoff/sw_array.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate both extracted netlists. The rest of the switch network (level shifters, interlocks, drivers and timer) is still simulated from its schematics.
+
+| Cell | Size | Area | Extracted wiring | Row on the cell alone |
+|---|---|---|---|---|
+| ota | 55.9 x 78.5 um | 4391 um² | 339 fF, about 100 fF of it the resistor bodies | output error at most 0.15 mV, 0.083 mV worst (ff_cold) |
+| sw_array | 63.3 x 20.5 um | 1313 um² | 136 fF | time constant of SC and SR at most 100 ns, 83 ns worst (ss_hot) |
+
+In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 6.2 fF (17.7 fF with SZ, SP and SH), which with the 10 fF estimate for the route between them keeps O near 47 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
+
+![OTA layout](doc/img/ota_layout.png)
+
+![Switch array layout](doc/img/sw_array_layout.png)
+
+The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 
 ## Using it
 
@@ -119,7 +127,8 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice and the sign
 |---|---|
 | `make loop` | netlists the cells, synthesises the phase generator and runs the loop at x = 0.4 at the typical corner |
 | `make check` | the same build, the unit tests of the bench scripts, then `signoff run signoff/laurel.toml` over every corner; .ci/run calls it |
+| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction) |
 
-The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (reset_field, ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/, and scripts/figures.py turns what a transient bench writes into figures.
+The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them.
 
 The kit's sg13_hv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from w and ng when none is given, which was checked at tt by printing them (0.34 pm² of source area for w = 1 um). No leaf cell overrides them.

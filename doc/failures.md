@@ -84,3 +84,4 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Clock-loss timer stopped ngspice at ff_cold.** In the freeze bench at ff_cold, ngspice stopped with a time step too small at 11.5 us, where the timer's ramp crosses the threshold of its detector. A 0.3u/1u pull-up from forceb onto the ramp now latches the detector once it starts to switch, and the reset device overpowers it when A returns. The bench still stops at 11.3 us at ff_cold, in the forced change to sub-phase a. It runs at ss_hot, where the timer acts after 6.6 us of phase s. This stays open in the pending list.
 
+**Period-two oscillation at ff_cold without strays.** With the OTA and the switch array extracted, the step bench at ff_cold with no strays ended in a limit cycle of ±27 mV at Vout that alternated every sample, and the start-up bench (also without strays) in one of ±146 mV. VR alternated between 1.809 and 1.791 V with it. SR returns the step of P in phase s to VR each cycle, and VR had only the 3 pF of the OTA's filter behind a 71 kOhm divider, so about half of that step stayed on VR into the next autozero, which moved M and with it the next integration. With the strays on N the step of P is smaller and the loop settled. C_VR of 16.2 pF (three 60 um units in the caps cell) now sits on VR.

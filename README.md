@@ -75,17 +75,40 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 The loop benches simulate the extracted OTA and switch array (capacitance only) with every other block as its schematic, with junction areas and the estimated wire loads of the top level. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
 
-The table is filled from the clean-clone CI run of this design, named in its first line, once that run has ended. Until then the per-bench runs below were made with `signoff sim signoff/laurel.toml BENCH --corner CORNER` on this design.
+The table comes from the whole run of `.ci/run` on a clean clone of commit 65161ca on 2026-12-23, which took 29.4 minutes on 8 cores and ended SIGNOFF OPEN, with every open item in signoff/pending. Every row in the table is met at every corner shown.
 
-| Bench, corner | Figures |
-|---|---|
-| loop, tt | Vout error 0.21 mV at x = 0.4, smallest gap 2.69 ns, longest edge 16.0 ns, rail excess 0.044 V |
-| step, ff_cold | k = 0.48 with strays and 0.82 without, settling 29.8 us, overshoot 0.0004 % |
-| startup, ff_cold | 42.4 us |
+With x = 0 the offset was 0.741, 0.747 and 0.690 mV at -40, 27 and 125 C. The largest voltage across any terminal pair of a device in the switch network and level shifters was 3.34 V at tt and 3.65 V at ff_cold (vs = 3.6 V), both in a level-shifter latch PMOS. The sg13_hv devices are rated at 3.3 V, so at the top of the supply range the switch gates, level shifters and pad drivers are overstressed by up to 0.35 V.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| function_typ, Vout - 1.4·vs/2 at x = 0.4 | ±15 mV | 0.212 mV |  |  |  |
+| function, the same at every corner | ±15 mV | 0.212 mV | 0.161 mV | -0.632 mV | 0.494 mV |
+| offset at x = 0, 16 mismatch samples | ±6 mV | 0.49 to 0.84 mV |  |  |  |
+| offset_drift, offset change from -40 to 125 C | < 3 mV | 0.0574 mV |  |  |  |
+| inl, INL over x = ±0.5, share of span | < 0.1 % | 0.0068 % | 0.00754 % | 0.0117 % | 0.00552 % |
+| sensitivity, sensitivity error, strays present | ±1 % | -0.0673 % | -0.0683 % | -0.17 % | -0.0337 % |
+| settling to 0.1 % after the step to x = 0.4 | < 100 us | 35.8 us | 43.8 us | 47.8 us | 29.8 us |
+| overshoot of that step | < 2 % | 2.33e-06 % | 1.1e-05 % | 2.54e-05 % | 0.000371 % |
+| noise, 10 Hz to 1 kHz (estimate) | < 50 uV | 29.3 uV | 25.3 uV | 34.5 uV | 25.8 uV |
+| supply_current, current of both rails | < 300 uA | 185 uA |  |  |  |
+| buffer_stability, buffer phase margin | >= 60 deg | 70.3 deg | 79.7 deg | 72.6 deg | 66.3 deg |
+| ota_stability, OTA phase margin | >= 60 deg | 86.6 deg | 86.7 deg | 86.7 deg | 86.6 deg |
+| startup from either rail | < 200 us | 48.4 us | 54.4 us | 56.4 us | 42.4 us |
+| switch_gap, smallest break-before-make gap | >= 1 ns | 2.69 ns | 2.99 ns | 4.38 ns | 1.83 ns |
+| switch_edge, longest switch edge | <= 30 ns | 16 ns | 17.3 ns | 25.3 ns | 11 ns |
+| switch_pulse, shortest gate pulse | >= 400 ns | 486 ns | 485 ns | 478 ns | 490 ns |
+| switch_overlap, overlap of SZ, SP and SH | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
+| loop_gain_strays, k with both strays | >= 0.2 | 0.362 | 0.348 | 0.264 | 0.478 |
+| loop_gain_bare, k with no strays | <= 0.95 | 0.645 | 0.602 | 0.471 | 0.821 |
+| rail_excess, excursion beyond a rail in the switch network | <= 0.1 V | 0.0437 V | 0.071 V | 0.0384 V | 0.0521 V |
+| reset_field, pad to Vout with rst_n low | <= 0.05 V | 0 V | 0 V | 1e-06 V | 0 V |
+| ota_output_error, OTA output error | <= 0.15 mV | 0.037 mV | 0.024 mV | 0.022 mV | 0.083 mV |
 
 ## Simulation rate and CI time
 
 The benches run with method=gear, reltol=1e-3 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, with one other run on the machine, cost 3.11 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt`), against the 3 s per us allowed, so the rate stands in signoff/pending. Every transient bench prints the same figure.
+
+The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 

@@ -12,9 +12,9 @@ XMRESET ramp a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * threshold, latched by a pull-up on the ramp
 * The ramp crosses the threshold in microseconds, and ngspice stopped there at
-* ff_cold, so the pull-up snaps it to vs once force starts to rise. The reset
-* device overpowers the pull-up when A returns.
-XMLATCH ramp forceb vs vs sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+* ff_cold, so the pull-up snaps it to vs within a few ns once force starts to
+* rise. The reset device overpowers it when A returns.
+XMLATCH ramp forceb vs vs sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XMDETP forceb ramp vs vs sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
 XMDETN forceb ramp vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XMOUTP force forceb vs vs sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1

@@ -17,7 +17,7 @@ set stub 0.2
 set via 0.2
 set margin 0.35
 set gate_margin 1.35
-set vertical_offset 0.55
+set vertical_offset 1.1
 set rail_height 0.8
 set nwell_surround 0.7
 
@@ -26,7 +26,8 @@ set length_p 0.4
 
 # Columns from left to right: name, a, b, en, enb, then total w and fingers of
 # the main NMOS, main PMOS, each NMOS dummy and each PMOS dummy. SAV sits beside
-# SBG and SR beside SZ, because the injections of each pair must cancel.
+# SBG and SR beside SZ, because the injections of each pair must cancel. SH
+# sits at the end, so H has no gate track of another switch beside it.
 set switches {
     {sbo pad_b vout z zb 8 2 8 2 4 1 4 1}
     {sao pad_a vout z zb 8 2 8 2 4 1 4 1}
@@ -34,9 +35,9 @@ set switches {
     {sbg pad_b vss s sb 5 2 4 1 2.5 1 2 1}
     {sc n vout zc zcb 2 1 2 1 1 1 1 1}
     {sp o vout zp zpb 0.6 1 0.6 1 0.3 1 0.3 1}
-    {sh o h si sib 0.6 1 0.6 1 0.3 1 0.3 1}
     {sz o m za zab 1.5 1 1.5 1 0.75 1 0.75 1}
     {sr p vr zr zrb 0.6 1 0.6 1 0.3 1 0.3 1}
+    {sh o h si sib 0.6 1 0.6 1 0.3 1 0.3 1}
 }
 set ports {pad_a pad_b vout n p vr o m h z zb s sb zc zcb zr zrb za zab zp zpb si sib vs vss}
 set globals {vout pad_a pad_b o}
@@ -93,14 +94,14 @@ set gate_n_en [expr {$rail_vss + $rail_height + 0.7}]
 set gate_n_enb [expr {$gate_n_en + $track_pitch}]
 set top_n [expr {$gate_n_enb + $wire / 2 + 0.3 + $gate_pad + $gate_contact + $widest_n}]
 set track(n_a) [expr {$top_n + 0.9}]
-set track(n_b) [expr {$track(n_a) + $track_pitch}]
+set track(n_b) [expr {$track(n_a) + 2 * $track_pitch}]
 set y [expr {$track(n_b) + $track_pitch}]
 foreach net $globals {
     set track($net) $y
     set y [expr {$y + $track_pitch}]
 }
 set track(p_a) $y
-set track(p_b) [expr {$y + $track_pitch}]
+set track(p_b) [expr {$y + 2 * $track_pitch}]
 set bottom_p [expr {$track(p_b) + 0.9}]
 set gate_p_enb [expr {$bottom_p + $widest_p + $gate_contact + $gate_pad + 0.3 + $wire / 2}]
 set gate_p_en [expr {$gate_p_enb + $track_pitch}]

@@ -53,7 +53,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 | ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
 | caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
-| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), level shifters, decode, interlocks, gate drivers and the clock-loss timer |
+| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters and gate drivers, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl), decode, interlocks and the clock-loss timer |
 | phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
 
@@ -127,18 +127,32 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 ## Layout
 
-The OTA and the nine switches are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/ota.toml, signoff/sw_array.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate both extracted netlists. The rest of the switch network (level shifters, interlocks, drivers and timer) is still simulated from its schematics.
+The OTA, the nine switches, both level shifters, the pad driver and the switch driver are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The decode gates, interlocks, sense gates and clock-loss timer of the switch network are still simulated from their schematics.
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
 | ota | 55.9 x 78.5 um | 4391 um² | 339 fF, about 100 fF of it the resistor bodies | output error at most 0.15 mV, 0.083 mV worst (ff_cold) |
 | sw_array | 63.3 x 20.5 um | 1313 um² | 136 fF | time constant of SC and SR at most 100 ns, 83 ns worst (ss_hot) |
+| level_shifter | 19.7 x 11.5 um | 230 um² | 13.3 fF | delay at most 3 ns, 2.47 ns worst (ss_hot) |
+| level_shifter_low | 19.7 x 11.5 um | 230 um² | 13.1 fF | delay at most 3 ns, 2.29 ns worst (ss_hot) |
+| pad_driver | 9.6 x 13.1 um | 129 um² | 13.5 fF | 10 to 90 % edge into SAO and SBO at most 2 ns, 0.60 ns worst (ss_hot) |
+| sw_driver | 9.6 x 10.4 um | 102 um² | 10.8 fF | 10 to 90 % edge into SC at most 2 ns, 0.50 ns worst (ss_hot) |
 
 In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 6.2 fF (17.7 fF with SZ, SP and SH), which with the 10 fF estimate for the route between them keeps O near 47 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
+
+In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1.
 
 ![OTA layout](doc/img/ota_layout.png)
 
 ![Switch array layout](doc/img/sw_array_layout.png)
+
+![Level shifter layout](doc/img/level_shifter_layout.png)
+
+![Level shifter layout, output low at power-up](doc/img/level_shifter_low_layout.png)
+
+![Pad driver layout](doc/img/pad_driver_layout.png)
+
+![Switch driver layout](doc/img/sw_driver_layout.png)
 
 The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 

@@ -85,3 +85,9 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Clock-loss timer stopped ngspice at ff_cold.** In the freeze bench at ff_cold, ngspice stopped with a time step too small at 11.5 us, where the timer's ramp crosses the threshold of its detector. A 0.3u/1u pull-up from forceb onto the ramp now latches the detector once it starts to switch, and the reset device overpowers it when A returns. The bench still stops at 11.3 us at ff_cold, in the forced change to sub-phase a. It runs at ss_hot, where the timer acts after 6.6 us of phase s. This stays open in the pending list.
 
 **Period-two oscillation at ff_cold without strays.** With the OTA and the switch array extracted, the step bench at ff_cold with no strays ended in a limit cycle of ±27 mV at Vout that alternated every sample, and the start-up bench (also without strays) in one of ±146 mV. VR alternated between 1.809 and 1.791 V with it. SR returns the step of P in phase s to VR each cycle, and VR had only the 3 pF of the OTA's filter behind a 71 kOhm divider, so about half of that step stayed on VR into the next autozero, which moved M and with it the next integration. With the strays on N the step of P is smaller and the loop settled. C_VR of 16.2 pF (three 60 um units in the caps cell) now sits on VR.
+
+## Layout
+
+**Kit vias crowding the small devices.** The first DRC run of the level shifter found Metal2 islands under the minimum area (M2.d) on the source contacts of the 0.6 um devices, and Metal2 0.06 um from the gate pad (M2.b) on the contacts of the thin-oxide input inverter. The kit's generator puts a via on every contact. Now only the drain of a wide thick-oxide device takes the kit's via. Every other drain leaves through an m1 tail and a via1 of its own, with its m2 drawn 0.3 um wide to meet M2.d, and the sources run to their rails in m1.
+
+**Level-shifter fall delay up by a third after extraction.** The first layout coupled inb to qb by 1.3 fF, where the inb line ran over the qb track for 7 um, so inb was moved to Metal5 to cross the latch. At ss_hot the extracted A shifter then fell in 2.56 ns against 1.94 ns on the schematic. Its slow side is qb pulled up by the 0.3u/1u latch PMOS, and q and qb were still coupled by 1.2 fF through adjacent m3 tracks. The q and qb tracks now keep a track apart, which gives 0.79 fF and 2.47 ns. The rest is the 4.4 fF of wiring on qb, most of it the line to the output inverter.

@@ -45,6 +45,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
+# Variants that run the script of their base cell
+build/layout/level_shifter_low.gds: layout/level_shifter.tcl
+build/layout/sw_driver.gds: layout/pad_driver.tcl
+
 # Draw the committed pictures of the layouts
 pictures: $(DRAWN:%=doc/img/%_layout.png)
 

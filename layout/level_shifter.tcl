@@ -1,6 +1,9 @@
 # Level shifter layout
 
-set cell level_shifter
+# The low-output variant sets its own cell name and then runs this script
+if {![info exists cell]} {
+    set cell level_shifter
+}
 
 # Kit PCell geometry, in um
 set contact_offset 0.19
@@ -45,8 +48,16 @@ set devices {
     {XM9 sg13_lv_pmos 1 0.13 a 1 inb}
     {XM3 sg13_hv_pmos 0.3 1 c 0 qb}
     {XM4 sg13_hv_pmos 0.3 1 d 1 q}
-    {XM5 sg13_hv_pmos 0.3 2 e 0 q}
     {XM7 sg13_hv_pmos 1.2 0.4 f 1 out}
+}
+
+# The weak pull-up sets the power-up state: on q for an output high, on qb for low
+if {$cell eq "level_shifter"} {
+    lappend devices {XM5 sg13_hv_pmos 0.3 2 e 0 q}
+    set pullup_x [expr {$column(e) + 1.2}]
+} else {
+    lappend devices {XM5 sg13_hv_pmos 0.3 2 b 1 qb}
+    set pullup_x [expr {$column(b) - 1.2}]
 }
 
 # Gates joined across the rows in m2, and gates taken to a track
@@ -223,7 +234,7 @@ foreach entry $gate_tracks {
     lassign $entry instance net index
     join_track $level($index) $net [gate_to $instance $level($index)]
 }
-join_track $level(4) ibias [expr {$column(e) + 1.2}]
+join_track $level(4) ibias $pullup_x
 
 # Draw the m4 spines from the NMOS track to the PMOS track
 foreach {net levels} $spine_levels {

@@ -1,6 +1,25 @@
 # Pad driver layout
 
-set cell pad_driver
+# The switch driver sets its own cell, sizes and devices and then runs this script.
+# Devices: instance, type, w, l, column and drain net. Every drain is the
+# contact toward its spine, on the right, and every source runs to the rail
+# beside its row.
+if {![info exists cell]} {
+    set cell pad_driver
+    set widest_p 4
+    set top_p 10.4
+    set devices {
+        {XM2 sg13_hv_nmos 0.6 1 1 on}
+        {XM4 sg13_hv_nmos 0.6 0.45 2 off}
+        {XM6 sg13_hv_nmos 2 0.45 3 enb}
+        {XM8 sg13_hv_nmos 2 0.45 4 en}
+        {XM1 sg13_hv_pmos 1.2 1 1 on}
+        {XM3 sg13_hv_pmos 1.2 0.4 2 off}
+        {XM5 sg13_hv_pmos 4 0.4 3 enb}
+        {XM7 sg13_hv_pmos 4 0.4 4 en}
+    }
+    set gate_columns {{XM2 XM1 in 2} {XM4 XM3 on 1} {XM6 XM5 on 1} {XM8 XM7 off 2}}
+}
 
 # Kit PCell geometry, in um
 set contact_offset 0.19
@@ -25,25 +44,9 @@ set rail_vss 0
 set track_n 1.4
 set bottom_n 2.0
 array set level {1 4.9 2 5.5}
-set widest_p 4
-set top_p 10.4
 set track_p [expr {$top_p + 0.6}]
 set rail_vs [expr {$track_p + 0.6}]
 
-# Devices: instance, type, w, l, column and drain net. Every drain is the
-# contact toward its spine, on the right, and every source runs to the rail
-# beside its row.
-set devices {
-    {XM2 sg13_hv_nmos 0.6 1 1 on}
-    {XM4 sg13_hv_nmos 0.6 0.45 2 off}
-    {XM6 sg13_hv_nmos 2 0.45 3 enb}
-    {XM8 sg13_hv_nmos 2 0.45 4 en}
-    {XM1 sg13_hv_pmos 1.2 1 1 on}
-    {XM3 sg13_hv_pmos 1.2 0.4 2 off}
-    {XM5 sg13_hv_pmos 4 0.4 3 enb}
-    {XM7 sg13_hv_pmos 4 0.4 4 en}
-}
-set gate_columns {{XM2 XM1 in 2} {XM4 XM3 on 1} {XM6 XM5 on 1} {XM8 XM7 off 2}}
 set ports {in en enb vs vss}
 
 # Delay cap over the first columns, its top plate on the on spine through

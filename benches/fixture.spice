@@ -39,4 +39,6 @@ spreset_vr preset_vr xdut.vr preset_on 0 preset_switch
 vpreset_on preset_on 0 pwl(0 1 1.4u 1 1.41u 0)
 .model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-.option method=gear reltol=1e-3 cshunt=3e-14
+* trtol of 10 cuts the CPU time by about an eighth. Against reltol 1e-4 it
+* moves Vout at x = 0.4 by 82 uV at tt, against 49 uV at the default of 7.
+.option method=gear reltol=1e-3 trtol=10 cshunt=3e-14

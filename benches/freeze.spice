@@ -4,6 +4,9 @@ Laurel-Balance clock loss and logic-rail loss
 * The clock runs from 1 us. It stops high at 7 us (sub-phase c) or low at
 * 7.5 us (sub-phase i), or it runs on while vdd_logic falls away at 7.1 us
 * (sub-phase c). rst_n stays high, so only the clock-loss timer can end s.
+* ngspice stops at ff_cold at reltol 1e-3 as the timer latches
+.option reltol=1e-4
+
 .param xval=0.4 stray=1 hold={(1 + xval)/2} stop_high=0 clock_runs=0
 vx x 0 {xval}
 vclock clk_source 0 pulse(0 {vdd_logic} 1u 1n 1n 499n 1u {7 - stop_high + 100*clock_runs})

@@ -82,7 +82,21 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **First samples off by 100 mV at ff_cold.** At ff_cold one linearity point did not converge in 12 samples (steps of -56 and -58 uV), because the first sample was off by 100 mV and the error then decayed in two modes. The VR divider lags the supply ramp by about a microsecond when cold, so Cc stored Vout minus a VR that was still 50 mV low when the first sub-phase c began. The benches now preset VR with H and M.
 
-**Clock-loss timer stopped ngspice at ff_cold.** In the freeze bench at ff_cold, ngspice stopped with a time step too small at 11.5 us, where the timer's ramp crosses the threshold of its detector. A 0.3u/1u pull-up from forceb onto the ramp now latches the detector once it starts to switch, and the reset device overpowers it when A returns. The bench still stops at 11.3 us at ff_cold, in the forced change to sub-phase a. It runs at ss_hot, where the timer acts after 6.6 us of phase s. This stays open in the pending list.
+**Clock-loss timer stopped ngspice at ff_cold.** In the freeze bench at ff_cold, ngspice stopped with a time step too small at 11.5 us, where the timer's ramp crosses the threshold of its detector. A pull-up from forceb onto the ramp now latches the detector once it starts to switch, and the reset device overpowers it when A returns (a standalone run at ff_cold and ss_hot brings the ramp back below 4 mV and force to zero within 1 us). At 0.3u/1u the pull-up only moved the stop to 11.3 us. At 1u/0.45u it snaps the ramp to vs within a few ns, and with reltol 1e-4 in the freeze bench the cases of the clock stopped low in i and of the lost logic rail run at ff_cold. With the clock stopped high in c it still stops at 11.1 us. The variants below were each run once on a copy of the ff_cold deck with the clock stopped low in i. Every one that stops does so between 11.11 and 11.29 us, while force is still below 0.2 V, with ngspice naming node vs. They pass or fail with no pattern that points to one device, so the stop is taken as numerical, and the case stays open in the pending list.
+
+| Variant | Result at ff_cold |
+|---|---|
+| reltol 1e-4 | runs |
+| gmin 1e-10 | ran in one copy, stopped in the bench |
+| vntol 1e-5 and abstol 1e-11 | stops |
+| backward Euler (maxord 1), or trapezoidal | stops |
+| 1 mOhm supply resistance | stops, still at node vs |
+| impact ionisation off in a diagnostic copy of the HV model | stops |
+| ideal 2 MOhm resistor for the ramp | runs |
+| PMOS mirror of ibias for the ramp | stops at the same state |
+| inputs of the decode NOR swapped | stops |
+| two more inverters after the detector | stops |
+| force input of the decode NOR tied low | runs, but then the timer cannot act |
 
 **Period-two oscillation at ff_cold without strays.** With the OTA and the switch array extracted, the step bench at ff_cold with no strays ended in a limit cycle of ±27 mV at Vout that alternated every sample, and the start-up bench (also without strays) in one of ±146 mV. VR alternated between 1.809 and 1.791 V with it. SR returns the step of P in phase s to VR each cycle, and VR had only the 3 pF of the OTA's filter behind a 71 kOhm divider, so about half of that step stayed on VR into the next autozero, which moved M and with it the next integration. With the strays on N the step of P is smaller and the loop settled. C_VR of 16.2 pF (three 60 um units in the caps cell) now sits on VR.
 

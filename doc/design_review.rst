@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - SH closed on the s edge integrates the excursion of N while the pads switch, so a 1 ns skew between pad A rising and pad B falling moves Vout by 1.7 mV at 3.3 V, more when hot or at 1.08 V logic.
      - serious
      - SH closes on its own phase si, at least 10 ns after the pad edges settle, and SP holds O on Vout until then. SAV and SBG have equal time constants.
-     - rows offset and offset_drift; the skew run at tt (not run yet, listed in signoff/pending)
+     - rows offset and offset_drift; the skew run at tt (Runs outside CI, Pad-driver skew)
    * - R2
      - The OTA is autozeroed near VR and integrates near H, so its output resistance leaves (H - VR)/A0 at the input, about 4.9 times that at Vout.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - An asynchronous reset released while clk is high ended z with no zp, and asserted in mid-s it overlapped switches.
      - minor
      - rst_n sets A and clears B at once, and its release is synchronised to a rising edge. The interlocks order every switch at the forced change.
-     - the logic bench (not built yet, listed); the release sweep on transistors (not run yet, listed); row reset_field
+     - the logic bench (not built yet, listed); the release sweep on transistors (Runs outside CI, Reset released in each sub-phase); row reset_field
    * - R12
      - With no pad strays, SC closing before the pad switches drives pad B below vss at start-up.
      - minor

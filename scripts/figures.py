@@ -49,6 +49,7 @@ EDGE_ORDER = {
           ("z", "rise", "zr", "rise"), ("zc", "rise", "za", "rise")],
 }
 OVERLAP_NETS = ("za", "zp", "si")
+PAD_PAIR = ("z", "s")
 
 
 class BenchError(Exception):
@@ -339,9 +340,9 @@ def expected_edges(phase):
     return [(net, "rise") for net in sorted(rises)] + [(net, "fall") for net in sorted(falls)]
 
 
-def transition(edges, clock):
+def transition(edges, clock, origin=FIRST_SAMPLE):
     """Sub-phase entered at a clock edge, and (start, completion) of each edge it expects."""
-    phase = SUB_PHASES[round((clock - FIRST_SAMPLE) / HALF_PERIOD) % len(SUB_PHASES)]
+    phase = SUB_PHASES[round((clock - origin) / HALF_PERIOD) % len(SUB_PHASES)]
     found = {}
     for net, kind in expected_edges(phase):
         inside = [(start, done) for edge, start, done in edges[net]
@@ -353,11 +354,15 @@ def transition(edges, clock):
     return phase, found
 
 
-def gate_timing(time, gates, supply):
-    """Break-before-make gaps, transition spans, shortest pulse and largest overlap from TIMING_FROM on."""
-    keep = time >= TIMING_FROM
+def gate_timing(time, gates, supply, start=TIMING_FROM, origin=FIRST_SAMPLE):
+    """Break-before-make gaps, transition spans, shortest pulse and largest overlaps from `start` on.
+
+    Transitions are timed from the first clock edge after `origin`, the start of
+    a sub-phase a, that is not before `start`.
+    """
+    keep = time >= start
     if keep.sum() < 2:
-        raise BenchError(f"the run ends before {TIMING_FROM * 1e6:g} us")
+        raise BenchError(f"the run ends before {start * 1e6:g} us")
     time, supply = time[keep], supply[keep]
     gates = {net: values[keep] for net, values in gates.items()}
 
@@ -368,21 +373,24 @@ def gate_timing(time, gates, supply):
     intervals = {net: above_intervals(time, gates[net], supply) for net in OVERLAP_NETS}
     overlap = max(longest_overlap(intervals[first], intervals[second])
                   for index, first in enumerate(OVERLAP_NETS) for second in OVERLAP_NETS[index + 1:])
+    pads = [above_intervals(time, gates[net], supply) for net in PAD_PAIR]
+    pad_overlap = longest_overlap(*pads)
 
     # time each transition
     edges = {net: gate_edges(time, gates[net], supply) for net in GATE_NETS}
-    count = int(math.floor((time[-1] - TIMING_FROM) / HALF_PERIOD + 1e-6))
+    first = origin + HALF_PERIOD * max(1, math.ceil((start - origin) / HALF_PERIOD - 1e-6))
+    count = int(math.floor((time[-1] - first) / HALF_PERIOD + 1e-6))
     if count < 1:
-        raise BenchError("no whole sub-phase after the first sample")
+        raise BenchError(f"no whole sub-phase after {first * 1e6:g} us")
     gaps, spans = {}, []
     for number in range(count):
-        phase, found = transition(edges, TIMING_FROM + number * HALF_PERIOD)
+        phase, found = transition(edges, first + number * HALF_PERIOD, origin)
         spans.append(max(done for _, done in found.values()) - min(start for start, _ in found.values()))
         for earlier, earlier_edge, later, later_edge in EDGE_ORDER[phase]:
             name = f"{earlier}_{earlier_edge}_{later}_{later_edge}"
             gap = found[later, later_edge][0] - found[earlier, earlier_edge][1]
             gaps[name] = min(gaps.get(name, math.inf), gap)
-    return {"gaps": gaps, "edge": max(spans), "pulse": min(pulses), "overlap": overlap}
+    return {"gaps": gaps, "edge": max(spans), "pulse": min(pulses), "overlap": overlap, "pad_overlap": pad_overlap}
 
 
 def merge_timing(timings):
@@ -395,6 +403,7 @@ def merge_timing(timings):
         "edge": max(timing["edge"] for timing in timings),
         "pulse": min(timing["pulse"] for timing in timings),
         "overlap": max(timing["overlap"] for timing in timings),
+        "pad_overlap": max(timing["pad_overlap"] for timing in timings),
     }
 
 
@@ -551,8 +560,8 @@ def merge_stress(stresses):
 
 
 # one transient run
-def summarize_run(path, devices, sampled):
-    """Samples, gate timing and device voltages of one raw file."""
+def summarize_run(path, devices, sampled, window=(TIMING_FROM, FIRST_SAMPLE)):
+    """Samples, gate timing and device voltages of one raw file, timed over window (start, origin)."""
     time, vectors = read_raw(path)
     progress(f"{os.path.basename(path)}: {len(vectors)} vectors, {len(time)} points to {time[-1] * 1e6:.2f} us")
     supply = node_voltage(vectors, "vs", len(time))
@@ -560,7 +569,7 @@ def summarize_run(path, devices, sampled):
     return {
         "end": float(time[-1]),
         "samples": end_of_i_samples(time, vectors) if sampled else None,
-        "timing": gate_timing(time, gates, supply),
+        "timing": gate_timing(time, gates, supply, *window),
         "stress": device_stress(time, vectors, devices),
     }
 
@@ -595,6 +604,7 @@ def transient_figures(bench, runs, folder):
     figures["edge_ns"] = timing["edge"] * 1e9
     figures["pulse_ns"] = timing["pulse"] * 1e9
     figures["overlap_ns"] = timing["overlap"] * 1e9
+    figures["pad_overlap_ns"] = timing["pad_overlap"] * 1e9
 
     voltage, device, when = stress["vmax"]
     progress(f"largest device voltage {voltage:.3f} V across {device} at {when * 1e6:.3f} us")
@@ -612,6 +622,19 @@ def transient_figures(bench, runs, folder):
 def loop_figures(bench, runs):
     (name, x), = bench["runs"]
     return {"vm_error_mv": static_error(runs[name]["samples"], x) * 1e3}
+
+
+def release_figures(bench, runs):
+    figures = {}
+    for name, x in bench["runs"]:
+        case = name.split("_", 1)[1]
+        timing = runs[name]["timing"]
+        figures[f"min_gap_{case}_ns"] = min(timing["gaps"].values()) * 1e9
+        figures[f"pulse_{case}_ns"] = timing["pulse"] * 1e9
+        figures[f"overlap_{case}_ns"] = timing["overlap"] * 1e9
+        figures[f"pad_overlap_{case}_ns"] = timing["pad_overlap"] * 1e9
+        figures[f"vm_error_{case}_mv"] = static_error(runs[name]["samples"], x) * 1e3
+    return figures
 
 
 def offset_figures(bench, runs):
@@ -819,6 +842,11 @@ BENCHES = {
     "startup": {"runs": [("start_0", 0.5), ("start_1", 0.5)], "t_release": 1.6e-6, "figures": startup_figures},
     "noise": {"post": noise_figures},
     "reset": {"post": reset_figures},
+    # rst_n released in mid p, c, i and a (start), and the first sub-phase a that follows (origin)
+    "release": {"runs": [("release_p", 0.4), ("release_c", 0.4), ("release_i", 0.4), ("release_a", 0.4)],
+                "windows": {"release_p": (1.75e-6, 2.0e-6), "release_c": (2.25e-6, 3.0e-6),
+                            "release_i": (2.75e-6, 3.0e-6), "release_a": (3.25e-6, 4.0e-6)},
+                "figures": release_figures},
 }
 
 
@@ -830,7 +858,9 @@ def bench_figures(name, folder, root=None):
     check_finished(os.path.join(folder, "run.log"))
     devices = switch_devices(folder, root)
     progress(f"{len(devices)} devices under {SWITCH_PATH}")
-    runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), devices, x is not None)
+    windows = bench.get("windows", {})
+    runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), devices, x is not None,
+                               windows.get(run, (TIMING_FROM, FIRST_SAMPLE)))
             for run, x in bench["runs"]}
     figures = bench["figures"](bench, runs) if "figures" in bench else {}
     figures.update(transient_figures(bench, runs, folder))

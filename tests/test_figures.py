@@ -401,11 +401,52 @@ def test_timing_needs_a_whole_sub_phase():
 
 
 def test_timing_of_several_runs_takes_the_worst_in_either_order():
-    one = {"gaps": {"a": 2e-9, "b": 5e-9}, "edge": 20e-9, "pulse": 400e-9, "overlap": 0.0}
-    two = {"gaps": {"a": 3e-9, "b": 4e-9}, "edge": 25e-9, "pulse": 300e-9, "overlap": 1e-9}
+    one = {"gaps": {"a": 2e-9, "b": 5e-9}, "edge": 20e-9, "pulse": 400e-9, "overlap": 0.0, "pad_overlap": 2e-9}
+    two = {"gaps": {"a": 3e-9, "b": 4e-9}, "edge": 25e-9, "pulse": 300e-9, "overlap": 1e-9, "pad_overlap": 0.0}
     for order in ((one, two), (two, one)):
         merged = figures.merge_timing(list(order))
-        assert merged == {"gaps": {"a": 2e-9, "b": 4e-9}, "edge": 25e-9, "pulse": 300e-9, "overlap": 1e-9}
+        assert merged == {"gaps": {"a": 2e-9, "b": 4e-9}, "edge": 25e-9, "pulse": 300e-9, "overlap": 1e-9,
+                          "pad_overlap": 2e-9}
+
+
+def test_overlap_of_the_pad_switch_pairs():
+    assert timing()["pad_overlap"] == 0
+    # s above 10 % from 10.25 ns, z until 14.25 ns
+    found = timing({5000: {("s", "rise"): 10}})
+    assert found["pad_overlap"] == pytest.approx(4e-9, abs=1e-14)
+    # z above 10 % from 4.25 ns after a, s until 8.25 ns
+    found = timing({6000: {("z", "rise"): 4}})
+    assert found["pad_overlap"] == pytest.approx(4e-9, abs=1e-14)
+    assert found["overlap"] == 0
+
+
+def released(delay, end=9.0e-6, extra=None):
+    """The nominal sequence with its first a moved from 2 us to 2 us + delay, held in a before."""
+    points = {net: [(0.0, pairs[0][1])] + [(when + delay, level) for when, level in pairs]
+              for net, pairs in gate_points(end - delay).items()}
+    for net, added in (extra or {}).items():
+        add_points(points, net, added)
+    return sampled(points, end)
+
+
+def test_timing_after_a_late_release():
+    time, gates, supply = released(1e-6)
+    found = figures.gate_timing(time, gates, supply, start=2.25e-6, origin=3.0e-6)
+    for name, gap in NOMINAL_GAPS.items():
+        assert found["gaps"][name] == pytest.approx(gap * 1e-9, abs=1e-14), name
+    assert found["pulse"] == pytest.approx(480e-9, abs=1e-14)
+    assert found["overlap"] == 0 and found["pad_overlap"] == 0
+    # read from the loop's own origin, every sub-phase is off by one period
+    with pytest.raises(BenchError):
+        figures.gate_timing(time, gates, supply)
+
+
+def test_a_glitch_at_the_release_edge_is_a_short_pulse():
+    # s pulses to half of vs on the rising edge where the first a begins
+    time, gates, supply = released(1e-6, extra={"s": [(3.0e-6, 0.0), (3.002e-6, 0.5), (3.004e-6, 0.0)]})
+    found = figures.gate_timing(time, gates, supply, start=2.25e-6, origin=3.0e-6)
+    assert found["pulse"] == pytest.approx(4e-9 * 0.8, abs=1e-14)
+    assert found["pad_overlap"] == pytest.approx(4e-9 * 0.8, abs=1e-14)
 
 
 # device voltage
@@ -634,6 +675,34 @@ def test_noise_estimate_scales_with_its_terms():
     # a 100 uV sample at the input reaches the band as gain * 100 uV * sqrt(2 BW / fs)
     expected = math.sqrt(quiet ** 2 + (gain * 100e-6 * figures.in_band_share(990, 500e3)) ** 2)
     assert loud == pytest.approx(expected, rel=1e-9)
+
+
+# release sweep
+def test_release_figures_for_each_case():
+    bench = figures.BENCHES["release"]
+    runs = {}
+    for number, (name, x) in enumerate(bench["runs"]):
+        gaps = {"z_fall_s_rise": (2 + number) * 1e-9, "za_fall_zp_rise": 3e-9}
+        runs[name] = {"samples": samples_of(geometric(1.4 * VS / 2 + number * 1e-4, 0.02, 0.3, 12)),
+                      "timing": {"gaps": gaps, "edge": 20e-9, "pulse": (480 - number) * 1e-9,
+                                 "overlap": 0.0, "pad_overlap": number * 1e-9}}
+    found = figures.release_figures(bench, runs)
+    assert [name.split("_")[1] for name, _ in bench["runs"]] == ["p", "c", "i", "a"]
+    assert found["min_gap_p_ns"] == pytest.approx(2.0)
+    assert found["min_gap_a_ns"] == pytest.approx(3.0)
+    assert found["pulse_i_ns"] == pytest.approx(478.0)
+    assert found["pad_overlap_c_ns"] == pytest.approx(1.0)
+    assert found["overlap_a_ns"] == 0
+    assert found["vm_error_i_mv"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_release_windows_start_after_the_presets_and_before_the_first_a():
+    bench = figures.BENCHES["release"]
+    for name, _ in bench["runs"]:
+        start, origin = bench["windows"][name]
+        assert 1.4e-6 < start < origin
+        # the first a begins on the rising edge after the release, or after the next low clock
+        assert origin - start in (pytest.approx(0.25e-6), pytest.approx(0.75e-6))
 
 
 # reset

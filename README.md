@@ -150,7 +150,8 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice and the sign
 |---|---|
 | `make loop` | netlists the cells, synthesises the phase generator and runs the loop at x = 0.4 at the typical corner |
 | `make check` | the same build, the unit tests of the bench scripts, then `signoff run signoff/laurel.toml` over every corner; .ci/run calls it |
-| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction) |
+| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
+| `signoff sim signoff/crossings.toml BENCH --corner CORNER` | one block bench or the loop at a corner that crosses the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), which no row uses |
 
 The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them.
 

@@ -22,6 +22,10 @@ LOW, HIGH = 0.1, 0.9
 # ngspice leaves a few microvolts of sample-to-sample noise at reltol 1e-3 (up
 # to 9 uV in the start-up bench at tt), so steps below 20 uV count as settled.
 SETTLED_STEP = 20e-6
+# vs is read ahead of the clock edge that ends i, because the switch network
+# draws its edge current through the 1 ohm of the bench supply and vs dips by
+# about 0.35 mV just as si starts to fall, while Vout still holds.
+SUPPLY_LEAD = 50e-9
 SETTLE_BAND = 1e-3
 GAIN_REGION = (3e-3, 0.3)
 
@@ -158,7 +162,7 @@ def crossings(time, difference, rising):
 
 # end-of-i samples
 def end_of_i_samples(time, vectors):
-    """Vout and vs where each falling edge of si starts, one per sample."""
+    """Vout where each falling edge of si starts, one per sample, and vs SUPPLY_LEAD before."""
     supply = node_voltage(vectors, "vs", len(time))
     si = node_voltage(vectors, f"{SWITCH_PATH}.si", len(time))
     vout = node_voltage(vectors, "vout", len(time))
@@ -171,7 +175,7 @@ def end_of_i_samples(time, vectors):
     if len(odd):
         raise BenchError(f"si falls {spacing[odd[0]] * 1e6:.3f} us after its edge at {when[odd[0]] * 1e6:.3f} us, "
                          f"not once per {SAMPLE_PERIOD * 1e6:g} us sample")
-    return when, np.interp(when, time, vout), np.interp(when, time, supply)
+    return when, np.interp(when, time, vout), np.interp(when - SUPPLY_LEAD, time, supply)
 
 
 def geometric_limit(values):

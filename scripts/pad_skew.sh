@@ -21,6 +21,22 @@ cp build/saves.spice "$variant/build/"
 echo "pad_skew: applying tests/cases/pad_skew.patch" >&2
 patch -p1 --fuzz=0 --no-backup-if-mismatch -d "$variant" < "$root/tests/cases/pad_skew.patch" >&2
 
+# move the gates of SBG and its dummies, the devices of sw_array on s or sb
+# with a drain or source on pad_b or vss
+awk '
+  /^\.subckt sw_array / { inside = 1; sub(/ s sb /, " s sb sbg sbgb ") }
+  inside && /^X/ && ($3 == "s" || $3 == "sb") && ($2 == "pad_b" || $2 == "vss" || $4 == "pad_b" || $4 == "vss") {
+    $3 = ($3 == "s") ? "sbg" : "sbgb"; moved++
+  }
+  /^\.ends/ { inside = 0 }
+  { print }
+  END { print moved > "/dev/stderr" }
+' "$variant/cells.spice" > "$variant/cells.moved" 2> "$variant/moved.count"
+moved=$(cat "$variant/moved.count")
+echo "pad_skew: moved the gates of $moved devices to sbg and sbgb" >&2
+[ "$moved" = 7 ] || { echo "pad_skew: expected the 7 devices of SBG and its dummies" >&2; exit 1; }
+mv "$variant/cells.moved" "$variant/cells.spice"
+
 # run the loop without and with skew
 echo "pad_skew: running the loop twice" >&2
 cd "$variant"

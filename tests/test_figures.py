@@ -169,6 +169,16 @@ def test_samples_read_where_si_starts_to_fall():
     assert np.allclose(supplies, VS)
 
 
+def test_supply_is_read_ahead_of_the_edge():
+    coarse, gates, _ = sampled(gate_points(10.1e-6), 10.1e-6)
+    time = np.arange(0, 10.1e-6, 1e-9)
+    # a 0.35 mV dip for 20 ns after every clock edge that ends i
+    dip = np.where((time - 2e-6) % 2e-6 < 20e-9, 0.35e-3, 0.0)
+    vectors = {"vs": VS - dip, "vout": np.full(len(time), VS / 2), "xdut.xsw.si": np.interp(time, coarse, gates["si"])}
+    _, _, supplies = figures.end_of_i_samples(time, vectors)
+    assert np.allclose(supplies, VS, rtol=0, atol=1e-9)
+
+
 def test_an_extra_fall_of_si_fails():
     points = gate_points(10.1e-6)
     add_points(points, "si", [(5.0e-6, 0.0), (5.001e-6, 1.0), (5.002e-6, 0.0)])

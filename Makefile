@@ -10,8 +10,10 @@ LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
-DRAWN := ota sw_array level_shifter level_shifter_low pad_driver sw_driver
+DRAWN := ota sw_array level_shifter level_shifter_low pad_driver sw_driver \
+	sw_inv sw_nand2 sw_nand3 sw_nand4 sw_nor2 sw_aoi21 sw_sense
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+GATES := sw_nand2 sw_nand3 sw_nand4 sw_nor2 sw_aoi21 sw_sense
 
 SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
@@ -48,6 +50,7 @@ build/layout/%.gds: layout/%.tcl
 # Variants that run the script of their base cell
 build/layout/level_shifter_low.gds: layout/level_shifter.tcl
 build/layout/sw_driver.gds: layout/pad_driver.tcl
+$(GATES:%=build/layout/%.gds): layout/sw_inv.tcl
 
 # Draw the committed pictures of the layouts
 pictures: $(DRAWN:%=doc/img/%_layout.png)

@@ -53,7 +53,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 | ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
 | caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
-| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters and gate drivers, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl), decode, interlocks and the clock-loss timer |
+| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters, gate drivers and the decode, interlock and sense gates, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl, layout/sw_inv.tcl and the gate scripts beside it), and the clock-loss timer |
 | phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
 
@@ -127,7 +127,7 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 ## Layout
 
-The OTA, the nine switches, both level shifters, the pad driver and the switch driver are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The decode gates, interlocks, sense gates and clock-loss timer of the switch network are still simulated from their schematics.
+The OTA, the nine switches, both level shifters, the pad driver, the switch driver and the seven decode, interlock and sense gates are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. Only the clock-loss timer of the switch network is still simulated from its schematic.
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
@@ -137,10 +137,19 @@ The OTA, the nine switches, both level shifters, the pad driver and the switch d
 | level_shifter_low | 19.7 x 11.5 um | 230 um² | 13.1 fF | delay at most 3 ns, 2.29 ns worst (ss_hot) |
 | pad_driver | 9.6 x 13.1 um | 129 um² | 13.5 fF | 10 to 90 % edge into SAO and SBO at most 2 ns, 0.60 ns worst (ss_hot) |
 | sw_driver | 9.6 x 10.4 um | 102 um² | 10.8 fF | 10 to 90 % edge into SC at most 2 ns, 0.50 ns worst (ss_hot) |
+| sw_inv | 3.3 x 8.3 um | 28 um² | 1.9 fF | 50 % delay into its loads at most 1 ns, 0.41 ns worst (ss_hot) |
+| sw_nand2 | 5.3 x 8.5 um | 46 um² | 3.3 fF | 50 % delay into its loads at most 1 ns, 0.44 ns worst (ss_hot) |
+| sw_nand3 | 7.4 x 9.0 um | 68 um² | 5.0 fF | 50 % delay into its loads at most 1 ns, 0.44 ns worst (ss_hot) |
+| sw_nand4 | 9.4 x 9.5 um | 91 um² | 7.1 fF | 50 % delay into its loads at most 1 ns, 0.54 ns worst (ss_hot) |
+| sw_nor2 | 5.3 x 9.1 um | 50 um² | 3.7 fF | 50 % delay into its loads at most 1 ns, 0.37 ns worst (ss_hot) |
+| sw_aoi21 | 7.4 x 9.5 um | 72 um² | 5.4 fF | 50 % delay into its loads at most 1 ns, 0.32 ns worst (ss_hot) |
+| sw_sense | 9.4 x 13.1 um | 125 um² | 9.5 fF | 50 % delay into its loads at most 1 ns, 0.53 ns worst (ss_hot) |
 
 In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 6.2 fF (17.7 fF with SZ, SP and SH), which with the 10 fF estimate for the route between them keeps O near 47 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
 
 In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1.
+
+Each of the seven gates is one row of columns, an NMOS below and a PMOS above with their gates joined, drawn by layout/sw_inv.tcl from the devices that the script of each other gate sets. A series stack runs from its rail on the left to the output on the right, so the stack nodes are short Metal3 tracks within their row and the output spine in Metal4 sits at the right edge. The inputs are labelled on Metal3 tracks between the rows. The sense gate is drawn as the pad driver's four inverters without the MIM. Each delay row is measured from every input that switches, on both edges, into the gates or driver input stage that the output drives in the switch network, with the other inputs of each load set so that its output follows. The NAND2 row covers both of its places, the decode of beb and the interlock of zr.
 
 ![OTA layout](doc/img/ota_layout.png)
 
@@ -153,6 +162,20 @@ In each level shifter the latch is mirrored about the centre line of the cell, s
 ![Pad driver layout](doc/img/pad_driver_layout.png)
 
 ![Switch driver layout](doc/img/sw_driver_layout.png)
+
+![HV inverter layout](doc/img/sw_inv_layout.png)
+
+![Two-input NAND layout](doc/img/sw_nand2_layout.png)
+
+![Three-input NAND layout](doc/img/sw_nand3_layout.png)
+
+![Four-input NAND layout](doc/img/sw_nand4_layout.png)
+
+![Two-input NOR layout](doc/img/sw_nor2_layout.png)
+
+![AND-OR-invert layout](doc/img/sw_aoi21_layout.png)
+
+![Switch state sense layout](doc/img/sw_sense_layout.png)
 
 The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 

@@ -520,6 +520,28 @@ def switch_devices(folder, root=None, cell_paths=None):
     raise BenchError(f"{model} has no instance {SWITCH_INSTANCE}")
 
 
+def saved_nets(root=None):
+    """Nets that build/saves.spice names, which come from the schematic netlists."""
+    path = os.path.join(root or PROJECT_ROOT, "build", "saves.spice")
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as handle:
+        return set(re.findall(r"^\.save v\((.+)\)$", handle.read(), re.MULTILINE))
+
+
+# Magic gives each rhigh bar a body net, and bars in series the nets between
+# them, which no schematic has and so no bench saves. Leave those nets out of
+# the device voltages and say how many; a saved net without a vector still fails.
+def without_extracted_nets(devices, saved):
+    own = sorted({net for _, nets in devices for net in nets if net != "0" and net not in saved})
+    if not own:
+        return devices
+    progress(f"{len(own)} nets of extracted cells are in no schematic and not saved, "
+             f"left out of the device voltages ({own[0]} to {own[-1]})")
+    kept = [(name, [net for net in nets if net not in own]) for name, nets in devices]
+    return [(name, nets) for name, nets in kept if nets]
+
+
 # device voltage
 def device_stress(time, vectors, devices):
     """Largest terminal-pair voltage of any device, and largest excursion of a switch-network node beyond the rails."""
@@ -828,7 +850,7 @@ def bench_figures(name, folder, root=None):
     if "post" in bench:
         return bench["post"](folder)
     check_finished(os.path.join(folder, "run.log"))
-    devices = switch_devices(folder, root)
+    devices = without_extracted_nets(switch_devices(folder, root), saved_nets(root))
     progress(f"{len(devices)} devices under {SWITCH_PATH}")
     runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), devices, x is not None)
             for run, x in bench["runs"]}

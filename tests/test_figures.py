@@ -503,6 +503,9 @@ def loop_files(folder, root, end=26.0e-6):
     """A loop run: supply ramp, nominal gates, and Vout settling to 1.4 vs/2 + 1.2 mV."""
     netlists(root)
     shutil.copy(root / "cells.spice", folder / "cells.spice")
+    (root / "build").mkdir(exist_ok=True)
+    saves = figures.save_lines([str(root / "cells.spice")], str(root))
+    (root / "build" / "saves.spice").write_text("\n".join(saves) + "\n")
     points = gate_points(end)
     limit = 1.4 * VS / 2 + 1.2e-3
     vout = [(0.0, limit + 0.05)]
@@ -563,6 +566,39 @@ def test_failed_bench_prints_nothing_and_keeps_its_raw_file(tmp_path, monkeypatc
     status, found = run_main(monkeypatch, capsys, folder, root, "loop")
     assert status == 1 and found == {}
     assert (folder / "loop.raw").exists()
+
+
+def test_nets_of_an_extracted_cell_are_left_out(tmp_path, monkeypatch, capsys):
+    folder, root = tmp_path / "run", tmp_path / "root"
+    folder.mkdir()
+    root.mkdir()
+    loop_files(folder, root)
+    _, baseline = run_main(monkeypatch, capsys, folder, root, "loop")
+
+    # the drive cell as Magic extracts it, with a resistor of two bars and a body net
+    extracted = CELLS.replace(".ends\n", "X9 out link vss rhigh l=5u w=0.5u\nX10 link vs vss rhigh l=5u w=0.5u\n"
+                                       "Cw0 body vss 1e-15\nCw1 body link 2e-16\n.ends\n")
+    loop_files(folder, root)
+    (folder / "cells.spice").write_text(extracted)
+    status, found = run_main(monkeypatch, capsys, folder, root, "loop")
+    assert status == 0 and found == baseline
+
+    devices = figures.switch_devices(str(folder), str(root))
+    kept = dict(figures.without_extracted_nets(devices, figures.saved_nets(str(root))))
+    assert "2 nets of extracted cells" in capsys.readouterr().err
+    assert kept["xdut.xsw.xdrive.x9"] == ["xdut.xsw.inner", "0"]
+    assert "xdut.xsw.xdrive.cw1" not in kept
+
+    # a saved net with no vector still fails, and so does a missing save list
+    loop_files(folder, root)
+    (folder / "cells.spice").write_text(extracted)
+    saves = figures.save_lines([str(folder / "cells.spice")], str(root))
+    (root / "build" / "saves.spice").write_text("\n".join(saves) + "\n")
+    status, found = run_main(monkeypatch, capsys, folder, root, "loop")
+    assert status == 1 and found == {}
+    (root / "build" / "saves.spice").unlink()
+    status, found = run_main(monkeypatch, capsys, folder, root, "loop")
+    assert status == 1 and found == {}
 
 
 def test_analysis_time_is_the_last_one_in_the_log(tmp_path):

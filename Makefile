@@ -10,7 +10,7 @@ LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
-DRAWN := ota sw_array level_shifter level_shifter_low pad_driver sw_driver
+DRAWN := ota sw_array level_shifter level_shifter_low pad_driver sw_driver clock_timer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))

@@ -53,7 +53,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 | ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
 | caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
-| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters and gate drivers, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl), decode, interlocks and the clock-loss timer |
+| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters, gate drivers and clock-loss timer, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl, layout/clock_timer.tcl), decode and interlocks |
 | phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
 
@@ -127,7 +127,7 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 ## Layout
 
-The OTA, the nine switches, both level shifters, the pad driver and the switch driver are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The decode gates, interlocks, sense gates and clock-loss timer of the switch network are still simulated from their schematics.
+The OTA, the nine switches, both level shifters, the pad driver, the switch driver and the clock-loss timer are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The decode gates, interlocks and sense gates of the switch network are still simulated from their schematics.
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
@@ -137,10 +137,11 @@ The OTA, the nine switches, both level shifters, the pad driver and the switch d
 | level_shifter_low | 19.7 x 11.5 um | 230 um² | 13.1 fF | delay at most 3 ns, 2.29 ns worst (ss_hot) |
 | pad_driver | 9.6 x 13.1 um | 129 um² | 13.5 fF | 10 to 90 % edge into SAO and SBO at most 2 ns, 0.60 ns worst (ss_hot) |
 | sw_driver | 9.6 x 10.4 um | 102 um² | 10.8 fF | 10 to 90 % edge into SC at most 2 ns, 0.50 ns worst (ss_hot) |
+| clock_timer | 53.2 x 57.8 um | 3077 um² | 107.5 fF, about 80 fF of it the resistor bodies | time from a falling to force rising from 2 to 50 us, 4.26 us (ff_cold) to 8.99 us (ss_cold) |
 
 In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 6.2 fF (17.7 fF with SZ, SP and SH), which with the 10 fF estimate for the route between them keeps O near 47 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
 
-In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1.
+In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1. In the clock-loss timer the 52 um MIM of the ramp covers the resistor and all six devices, and its top plate reaches the ramp through TopMetal1 and an island below the plate. The ramp resistor is drawn as twelve straight rhigh bars of 56.62 um in series, the effective length that the kit's model gives the schematic's bent resistor (l = 56 um, b = 11). Its bench also prints, with no row, the time for force to fall once a returns (15 to 31 ns over the corners) and the ramp 3 us later (at most 3.2 mV), and the run fails if force does not fall.
 
 ![OTA layout](doc/img/ota_layout.png)
 
@@ -154,6 +155,8 @@ In each level shifter the latch is mirrored about the centre line of the cell, s
 
 ![Switch driver layout](doc/img/sw_driver_layout.png)
 
+![Clock-loss timer layout](doc/img/clock_timer_layout.png)
+
 The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 
 ## Using it
@@ -166,6 +169,6 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice and the sign
 | `make check` | the same build, the unit tests of the bench scripts, then `signoff run signoff/laurel.toml` over every corner; .ci/run calls it |
 | `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction) |
 
-The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them.
+The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.
 
 The kit's sg13_hv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from w and ng when none is given, which was checked at tt by printing them (0.34 pm² of source area for w = 1 um). No leaf cell overrides them.

@@ -91,3 +91,5 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Kit vias crowding the small devices.** The first DRC run of the level shifter found Metal2 islands under the minimum area (M2.d) on the source contacts of the 0.6 um devices, and Metal2 0.06 um from the gate pad (M2.b) on the contacts of the thin-oxide input inverter. The kit's generator puts a via on every contact. Now only the drain of a wide thick-oxide device takes the kit's via. Every other drain leaves through an m1 tail and a via1 of its own, with its m2 drawn 0.3 um wide to meet M2.d, and the sources run to their rails in m1.
 
 **Level-shifter fall delay up by a third after extraction.** The first layout coupled inb to qb by 1.3 fF, where the inb line ran over the qb track for 7 um, so inb was moved to Metal5 to cross the latch. At ss_hot the extracted A shifter then fell in 2.56 ns against 1.94 ns on the schematic. Its slow side is qb pulled up by the 0.3u/1u latch PMOS, and q and qb were still coupled by 1.2 fF through adjacent m3 tracks. The q and qb tracks now keep a track apart, which gives 0.79 fF and 2.47 ns. The rest is the 4.4 fF of wiring on qb, most of it the line to the output inverter.
+
+**Nets of the extracted timer that no bench saves.** Read into the device list of the switch network, the extracted clock-loss timer gave 23 nets that build/saves.spice does not name: the 11 nets between its twelve rhigh bars and the body net that Magic gives each bar. The save list is written from the schematics, which have none of them, so the device-voltage and rail figures of every loop bench would have stopped at the first with "no vector for node". scripts/figures.py now leaves out the nets that the save list does not name and prints how many, and a saved net without a vector still fails.

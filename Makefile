@@ -11,7 +11,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
 DRAWN := ota sw_array level_shifter level_shifter_low pad_driver sw_driver \
-	sw_inv sw_nand2 sw_nand3 sw_nand4 sw_nor2 sw_aoi21 sw_sense
+	sw_inv sw_nand2 sw_nand3 sw_nand4 sw_nor2 sw_aoi21 sw_sense clock_timer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 GATES := sw_nand2 sw_nand3 sw_nand4 sw_nor2 sw_aoi21 sw_sense
 

@@ -53,7 +53,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 | ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
 | caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
-| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters, gate drivers and the decode, interlock and sense gates, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl, layout/sw_inv.tcl and the gate scripts beside it), and the clock-loss timer |
+| switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters, gate drivers, the decode, interlock and sense gates and the clock-loss timer, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl, layout/sw_inv.tcl and the gate scripts beside it, layout/clock_timer.tcl) |
 | phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
 
@@ -127,7 +127,7 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 ## Layout
 
-The OTA, the nine switches, both level shifters, the pad driver, the switch driver and the seven decode, interlock and sense gates are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. Only the clock-loss timer of the switch network is still simulated from its schematic.
+The OTA, the nine switches, both level shifters, the pad driver, the switch driver, the seven decode, interlock and sense gates and the clock-loss timer are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The buffer and the caps are still simulated from their schematics.
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
@@ -144,10 +144,11 @@ The OTA, the nine switches, both level shifters, the pad driver, the switch driv
 | sw_nor2 | 5.3 x 9.1 um | 50 um² | 3.7 fF | 50 % delay into its loads at most 1 ns, 0.37 ns worst (ss_hot) |
 | sw_aoi21 | 7.4 x 9.5 um | 72 um² | 5.4 fF | 50 % delay into its loads at most 1 ns, 0.32 ns worst (ss_hot) |
 | sw_sense | 9.4 x 13.1 um | 125 um² | 9.5 fF | 50 % delay into its loads at most 1 ns, 0.53 ns worst (ss_hot) |
+| clock_timer | 53.2 x 57.8 um | 3077 um² | 107.5 fF, about 80 fF of it the resistor bodies | time from a falling to force rising from 2 to 50 us, 4.26 us (ff_cold) to 8.99 us (ss_cold) |
 
 In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 6.2 fF (17.7 fF with SZ, SP and SH), which with the 10 fF estimate for the route between them keeps O near 47 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
 
-In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1.
+In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1. In the clock-loss timer the 52 um MIM of the ramp covers the resistor and all six devices, and its top plate reaches the ramp through TopMetal1 and an island below the plate. The ramp resistor is drawn as twelve straight rhigh bars of 56.62 um in series, the effective length that the kit's model gives the schematic's bent resistor (l = 56 um, b = 11). Its bench also prints, with no row, the time for force to fall once a returns (15 to 31 ns over the corners) and the ramp 3 us later (at most 3.2 mV), and the run fails if force does not fall.
 
 Each of the seven gates is one row of columns, an NMOS below and a PMOS above with their gates joined, drawn by layout/sw_inv.tcl from the devices that the script of each other gate sets. A series stack runs from its rail on the left to the output on the right, so the stack nodes are short Metal3 tracks within their row and the output spine in Metal4 sits at the right edge. The inputs are labelled on Metal3 tracks between the rows. The sense gate is drawn as the pad driver's four inverters without the MIM. Each delay row is measured from every input that switches, on both edges, into the gates or driver input stage that the output drives in the switch network, with the other inputs of each load set so that its output follows. The NAND2 row covers both of its places, the decode of beb and the interlock of zr.
 
@@ -177,6 +178,8 @@ Each of the seven gates is one row of columns, an NMOS below and a PMOS above wi
 
 ![Switch state sense layout](doc/img/sw_sense_layout.png)
 
+![Clock-loss timer layout](doc/img/clock_timer_layout.png)
+
 The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 
 ## Using it
@@ -190,6 +193,6 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice and the sign
 | `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
 | `signoff sim signoff/crossings.toml BENCH --corner CORNER` | one block bench or the loop at a corner that crosses the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), which no row uses |
 
-The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them.
+The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.
 
 The kit's sg13_hv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from w and ng when none is given, which was checked at tt by printing them (0.34 pm² of source area for w = 1 um). No leaf cell overrides them.

@@ -17,7 +17,9 @@ set stub 0.2
 set via 0.2
 set margin 0.35
 set gate_margin 1.35
-set vertical_offset 1.1
+set vertical_offset 0.55
+# SH's verticals sit further out, to keep H (18.6 pF, held) away from O
+set sh_offset 1.1
 set rail_height 0.8
 set nwell_surround 0.7
 
@@ -94,14 +96,14 @@ set gate_n_en [expr {$rail_vss + $rail_height + 0.7}]
 set gate_n_enb [expr {$gate_n_en + $track_pitch}]
 set top_n [expr {$gate_n_enb + $wire / 2 + 0.3 + $gate_pad + $gate_contact + $widest_n}]
 set track(n_a) [expr {$top_n + 0.9}]
-set track(n_b) [expr {$track(n_a) + 2 * $track_pitch}]
+set track(n_b) [expr {$track(n_a) + $track_pitch}]
 set y [expr {$track(n_b) + $track_pitch}]
 foreach net $globals {
     set track($net) $y
     set y [expr {$y + $track_pitch}]
 }
 set track(p_a) $y
-set track(p_b) [expr {$y + 2 * $track_pitch}]
+set track(p_b) [expr {$y + $track_pitch}]
 set bottom_p [expr {$track(p_b) + 0.9}]
 set gate_p_enb [expr {$bottom_p + $widest_p + $gate_contact + $gate_pad + 0.3 + $wire / 2}]
 set gate_p_en [expr {$gate_p_enb + $track_pitch}]
@@ -263,8 +265,9 @@ foreach entry $switches {
     }
 
     # Join the rows through m4, and each net that crosses columns through its global track
-    set x_a [expr {$centre - $vertical_offset}]
-    set x_b [expr {$centre + $vertical_offset}]
+    set offset [expr {$name eq "sh" ? $sh_offset : $vertical_offset}]
+    set x_a [expr {$centre - $offset}]
+    set x_b [expr {$centre + $offset}]
     foreach {net side_x side} [list $a $x_a a $b $x_b b] {
         set stops [list $track(n_$side) $track(p_$side)]
         join_track $track(n_$side) $net $side_x $column

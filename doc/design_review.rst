@@ -26,12 +26,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - In phase z the buffer drives 36 to 40 pF and a pad kick of up to 4 pC, not 25 pF.
      - serious
      - Phase margin of 60 degrees or more from 20 to 40 pF over the whole input range, class-AB output.
-     - row buffer_stability; row supply_current
+     - rows buffer_stability, buffer_recovery and supply_current
    * - R4
      - Outputs that stop at 0.75 to 0.8 of vs leave the charges unbalanced at x = 0.8, and the mass snaps in.
      - serious
      - O, H and Vout span 0.1 to 0.9 of vs at every corner, and the model clips at the measured ranges.
-     - rows no_stiction and inl_wide (model, not built yet)
+     - the stiction runs on transistors at x = -0.8 and 0.8 at every corner (Runs outside CI, Both ends of the stretch range); rows no_stiction and inl_wide (model, not built yet)
    * - R5
      - Phase gaps made of kit delay cells cost 7.7 s of CPU per us, so CI would take over an hour.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - The OTA output node kicks C3 when z starts, and 2.6 time constants in za leave 2.5 mV at Vout.
      - serious
      - C_O of 60 fF or less with its switches, gm of 60 uS or more at ss_hot.
-     - row sensitivity; the residue run at ss_hot (not run yet, listed)
+     - row sensitivity; the residue run at ss_hot (Runs outside CI, Residue of the autozero kick on M: 0.27 mV on M at x = 0.5, about 0.18 % at Vout)
    * - R8
      - At vs = 3.6 V the switch gates, level shifters and pad drivers see 3.6 V against a 3.3 V rating.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - With vs up and vdd_logic absent a level-shifter latch settled with both outputs high, so pad switches conducted 0.84 mA and the gaps saw a DC field.
      - serious
      - The level shifters come up in sub-phase a (A high, B low) without vdd_logic.
-     - bench level_shifter (powerup_ok); the sequencing run with vdd_logic 50 us late (not run yet, listed)
+     - bench level_shifter (powerup_ok); the sequencing run with vdd_logic 50 us late at every corner (Runs outside CI, Power-up with vdd_logic 50 us late)
    * - R10
      - A level shifter sized at tt never switched at ss_cold with a 1.08 V input.
      - serious
@@ -86,12 +86,12 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - With SR opened at the end of a, Cc samples Vout 485 ns after the pad kick, while a buffer that settles in 800 ns still has 1.5 mV of a 4 pC kick left, 4.9 mV of offset with 1.5 pF on pad A only.
      - serious
      - SR has its own phase zr, on through a and p, and opens first at the p to c edge, so Cc samples Vout 985 ns after the kick.
-     - rows offset and sensitivity; the runs at ss_hot and ff_cold comparing Vout at the ends of a and p (not run yet, listed)
+     - rows offset and sensitivity; the hold runs at ss_hot and ff_cold comparing Vout at the ends of a and p (Runs outside CI, Vout held from the end of a to the end of p), which miss 20 uV by up to 13 uV with a step at the a to p edge and stay listed
    * - T2
      - A clock stopped in c or i, or vdd_logic lost while the shifters hold c or i, leaves the pads at vs and vss with N floating, and the mass snaps in.
      - serious
      - A timer (rhigh onto cap_cmim, restarted while A is high) forces sub-phase a once s has lasted about 5 us.
-     - the freeze runs at ss_hot and ff_cold (not run yet, listed); the model case (not built yet, listed)
+     - the freeze runs at ss_hot and ff_cold (Runs outside CI, Clock loss and logic-rail loss), with one case at ff_cold where ngspice stops, listed; the model case (not built yet, listed)
    * - T3
      - A decode of the divider and the clock level passes through a wrong sub-phase at the edge where both change, which can pulse za while zp is on.
      - serious

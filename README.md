@@ -52,7 +52,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 |---|---|---|
 | ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
-| caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 21.6 pF, Cc = 4.0 pF, C_att = 3.0 pF |
+| caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 18.6 pF, Cc = 4.0 pF, C_att = 3.0 pF, C_VR = 16.2 pF |
 | switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters, gate drivers, the decode, interlock and sense gates and the clock-loss timer, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl, layout/sw_inv.tcl and the gate scripts beside it, layout/clock_timer.tcl) |
 | phasegen | logic/phasegen.sv | reset synchroniser and Gray count as cross-coupled kit NAND gates, 15 cells |
 | laurel | spice/laurel.spice | top level, supply decoupling and estimated wire loads on N, P, M, O and H |
@@ -106,7 +106,7 @@ With x = 0 the offset was 0.741, 0.747 and 0.690 mV at -40, 27 and 125 C. The la
 
 ## Simulation rate and CI time
 
-The benches run with method=gear, reltol=1e-3 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, with one other run on the machine, cost 3.11 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt`), against the 3 s per us allowed, so the rate stands in signoff/pending. Every transient bench prints the same figure.
+The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
 
 The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin.
 
@@ -146,7 +146,7 @@ The OTA, the nine switches, both level shifters, the pad driver, the switch driv
 | sw_sense | 9.4 x 13.1 um | 125 um² | 9.5 fF | 50 % delay into its loads at most 1 ns, 0.53 ns worst (ss_hot) |
 | clock_timer | 53.2 x 57.8 um | 3077 um² | 107.5 fF, about 80 fF of it the resistor bodies | time from a falling to force rising from 2 to 50 us, 4.26 us (ff_cold) to 8.99 us (ss_cold) |
 
-In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 6.2 fF (17.7 fF with SZ, SP and SH), which with the 10 fF estimate for the route between them keeps O near 47 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
+In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel, and SH sits at the end with its verticals set further out, so that H is kept away from O and from the gate tracks of the other switches. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 7.0 fF (18.6 fF with SZ, SP and SH, c_o_ff of the sw_array bench at tt), which with the 10 fF estimate for the route between them keeps O near 48 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
 
 In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1. In the clock-loss timer the 52 um MIM of the ramp covers the resistor and all six devices, and its top plate reaches the ramp through TopMetal1 and an island below the plate. The ramp resistor is drawn as twelve straight rhigh bars of 56.62 um in series, the effective length that the kit's model gives the schematic's bent resistor (l = 56 um, b = 11). Its bench also prints, with no row, the time for force to fall once a returns (15 to 31 ns over the corners) and the ramp 3 us later (at most 3.2 mV), and the run fails if force does not fall.
 
@@ -193,6 +193,6 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice and the sign
 | `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
 | `signoff sim signoff/crossings.toml BENCH --corner CORNER` | one block bench or the loop at a corner that crosses the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), which no row uses |
 
-The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here. Rows of this project (the switch timing, rail excess, loop gain, reset_field and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.
+The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here, and signoff/cells.toml, the list of cells that it shares with signoff/crossings.toml. Rows of this project (the switch timing, rail excess, loop gain, reset_field, buffer_recovery and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.
 
 The kit's sg13_hv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from w and ng when none is given, which was checked at tt by printing them (0.34 pm² of source area for w = 1 um). No leaf cell overrides them.

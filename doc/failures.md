@@ -100,6 +100,8 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Period-two oscillation at ff_cold without strays.** With the OTA and the switch array extracted, the step bench at ff_cold with no strays ended in a limit cycle of ±27 mV at Vout that alternated every sample, and the start-up bench (also without strays) in one of ±146 mV. VR alternated between 1.809 and 1.791 V with it. SR returns the step of P in phase s to VR each cycle, and VR had only the 3 pF of the OTA's filter behind a 71 kOhm divider, so about half of that step stayed on VR into the next autozero, which moved M and with it the next integration. With the strays on N the step of P is smaller and the loop settled. C_VR of 16.2 pF (three 60 um units in the caps cell) now sits on VR.
 
+**Static figures read against a dipped supply.** The skew run showed that the loop benches compared Vout at the end-of-i sample, which is taken where si starts to fall about 6 ns after the clock edge, with vs at that same instant. The switch network then draws its edge current through the 1 Ohm of the bench supply, so vs is about 0.35 mV low while Vout still holds, and every static figure read about 0.23 mV high at tt and x = 0.4. The reader now takes vs 50 ns ahead of the sample, and a unit test puts a 20 ns dip after each clock edge.
+
 ## Layout
 
 **Kit vias crowding the small devices.** The first DRC run of the level shifter found Metal2 islands under the minimum area (M2.d) on the source contacts of the 0.6 um devices, and Metal2 0.06 um from the gate pad (M2.b) on the contacts of the thin-oxide input inverter. The kit's generator puts a via on every contact. Now only the drain of a wide thick-oxide device takes the kit's via. Every other drain leaves through an m1 tail and a via1 of its own, with its m2 drawn 0.3 um wide to meet M2.d, and the sources run to their rails in m1.
@@ -107,3 +109,5 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Level-shifter fall delay up by a third after extraction.** The first layout coupled inb to qb by 1.3 fF, where the inb line ran over the qb track for 7 um, so inb was moved to Metal5 to cross the latch. At ss_hot the extracted A shifter then fell in 2.56 ns against 1.94 ns on the schematic. Its slow side is qb pulled up by the 0.3u/1u latch PMOS, and q and qb were still coupled by 1.2 fF through adjacent m3 tracks. The q and qb tracks now keep a track apart, which gives 0.79 fF and 2.47 ns. The rest is the 4.4 fF of wiring on qb, most of it the line to the output inverter.
 
 **Nets of the extracted timer that no bench saves.** Read into the device list of the switch network, the extracted clock-loss timer gave 23 nets that build/saves.spice does not name: the 11 nets between its twelve rhigh bars and the body net that Magic gives each bar. The save list is written from the schematics, which have none of them, so the device-voltage and rail figures of every loop bench would have stopped at the first with "no vector for node". scripts/figures.py now leaves out the nets that the save list does not name and prints how many, and a saved net without a vector still fails.
+
+**H stepped at the a to p edge.** The hold run (Runs outside CI) found Vout moving by up to 65 uV at ff_cold between the ends of sub-phases a and p, against 20 uV. H moved with it. When zp closes, O goes from M (near VR) to Vout, and it couples into H through the off SH and its wiring (0.78 fF extracted between O and H). The za edge reached H too, through 0.12 fF from the gate tracks of SZ, which sat beside the H side of SH. Both steps reverse at the i to a edge, so the loop's static figures do not carry them, but they were cut in three attempts. Moving the a and b tracks of every column a track apart, with the m4 verticals 1.1 um from the centre, gave 0.63 fF from O to H, but brought the H vertical close to the za track (-33, -67 and 0 uV at ff_cold) and moved Vout at x = 0.4 by 0.53 mV at tt through more coupling from zr and zrb onto M and P. SH then moved to the end of the array, where no other gate track is near H. The cut that stays keeps every column at its first pitch and sets only SH's verticals 1.1 um out, which gives 0.41 fF, 0 to 21 uV at ff_cold and a Vout error at x = 0.4 of 0.057 mV at tt. At ss_hot with x = 0.5 the difference is still 33 uV. There H moves by 15 uV, and Vout by another 18 uV against H once SP ties O to Vout. O then sits 470 uV below Vout, so the OTA sinks a current through SP, because its output is 0.75 V from the level it was autozeroed at, and the buffer's output moves with that load. The shift is the same in every sample and enters the sensitivity at about 0.002 %. The hold case stays open in the pending list with these figures.

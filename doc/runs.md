@@ -1,14 +1,17 @@
 # Runs outside CI
 
-These runs check cases that the rows of CI do not reach. Each was run once with the command shown, from a clean build (`make all`), and its figures are copied from what the bench printed. The freeze run used the schematic of every block. The hold, stiction, sequencing and residue runs used the extracted OTA and switch array, on the design before the 16.2 pF on VR was added, except where a row says the present design. The pad-skew, release and crossing runs used the present design, with the extracted OTA and switch array and the schematic of every other block, as the loop benches do. Their benches are listed in signoff/laurel.toml with no row, so `signoff run` leaves them out. The crossing corners are defined in signoff/crossings.toml, which has no rows and which CI never reads.
+These runs check cases that the rows of CI do not reach. Each was run once with the command shown, on commit 4380035 after `make all`, and its figures are copied from what the bench printed. Every run simulates the drawn cells extracted, as the loop benches do, which is every cell of the design but the buffer and the caps. The benches are listed in signoff/laurel.toml with no row (the crossings in signoff/crossings.toml), so `signoff run` leaves them out.
 
 ## Clock loss and logic-rail loss
 
-The clock stops high in sub-phase c (case 0) or low in sub-phase i (case 1), or vdd_logic falls away in sub-phase c while the clock runs on (case 2). rst_n stays high, so only the clock-loss timer can end phase s. The figure is the time from the start of s until z closes again, and the field left on each pad and on N at 20 us. The pads and N must be back at Vout within 10 us.
+The clock stops low in sub-phase i (case 0) or high in sub-phase c (case 1), or vdd_logic falls away in sub-phase c while the clock runs on (case 2). rst_n stays high, so only the clock-loss timer can end phase s. The figure is the time from the start of s (7 us) until z closes again, and the field left on each pad and on N at 20 us. The pads and N must be back at Vout within 10 us. The bench runs at reltol 1e-4 (Design failures, Loop and benches).
 
 | Command | Corner | Case 0 | Case 1 | Case 2 | Largest field at 20 us |
 |---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml freeze --corner ss_hot` | ss_hot | 6.56 us | 6.56 us | 6.56 us | 4 uV |
+| `signoff sim signoff/laurel.toml freeze --corner ss_hot` | ss_hot | 6.45 us | 6.45 us | 6.45 us | 1 uV |
+| `signoff sim signoff/laurel.toml freeze --corner ff_cold` | ff_cold | 4.27 us | ngspice stops at 11.25 us | 4.27 us | 0 uV in cases 0 and 2 |
+
+At ff_cold ngspice stops in case 1 as the timer latches, with a time step too small. On commit f5c55b9, with the timer and the gates still simulated from their schematics, the same bench ran all three cases at ff_cold (4.14 us each, no field left). The case stays open in the pending list.
 
 ## Vout held from the end of a to the end of p
 
@@ -16,49 +19,53 @@ Cc samples Vout when SR opens at the end of sub-phase p, 985 ns after the pad ki
 
 | Command | Corner | Case 1 | Case 2 | Case 3 |
 |---|---|---|---|---|
-| `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -18 uV | -15.5 uV | 29 uV, missed |
-| `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | -24 uV, missed | -65.8 uV, missed | 17 uV |
-| the same, present design with C_VR | ff_cold | -24 uV, missed | -65.2 uV, missed | 17 uV |
+| `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -8 uV | 5.8 uV | 33 uV, missed |
+| `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | 0 uV | -21.2 uV, missed | 21 uV, missed |
+
+Vout has recovered from the pad kick by the end of a in every case (it moves by less than 1 uV over the last 50 ns of a). The difference is a step at the a to p edge, where O goes from M to Vout and couples into H, and at ss_hot a further shift of Vout against H once SP loads it with the OTA's output current. Both are the same in every sample. The three layouts tried and their figures are in Design failures (Layout, H stepped at the a to p edge).
 
 ## Both ends of the stretch range
 
 The loop runs at x = -0.8 and 0.8 from its own preset, with both strays. The figures are Vout as a share of vs and the charge on the C1 gap against the charge on the C2 gap, both late in the last sub-phase i. Vout must stay inside 0.1 to 0.9 of vs and the charges must agree within 1 %.
 
-| Command | Corner | x | Vout / vs | Q1 / Q2 - 1 |
-|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml stiction --corner tt` | tt | -0.8 | 0.1001 | -0.047 % |
-| | tt | 0.8 | 0.8995 | 0.327 % |
+| Command | Corner | Vout / vs at x = -0.8 | Q1 / Q2 - 1 | Vout / vs at x = 0.8 | Q1 / Q2 - 1 |
+|---|---|---|---|---|---|
+| `signoff sim signoff/laurel.toml stiction --corner tt` | tt | 0.1003 | -0.23 % | 0.8998 | 0.12 % |
+| `signoff sim signoff/laurel.toml stiction --corner ss_cold` | ss_cold | 0.1003 | -0.25 % | 0.8998 | 0.08 % |
+| `signoff sim signoff/laurel.toml stiction --corner ss_hot` | ss_hot | 0.1006 | -0.45 % | 0.8990 | 0.67 % |
+| `signoff sim signoff/laurel.toml stiction --corner ff_cold` | ff_cold | 0.1002 | -0.16 % | 0.8998 | 0.09 % |
 
 ## Power-up with vdd_logic 50 us late
 
-vs comes up at 1 us and vdd_logic at 50 us, with clk and rst_n low until the logic rail is up. The figures are taken from 1.5 to 50 us: the largest product of the z and s gate nets (zero when no pad switch pair is ever on together), the largest voltage across either gap, and the largest current from vs. The last figure is Vout minus (1 + x) vs/2 at x = 0.4 once the loop has run 25 us.
+vs comes up at 1 us and vdd_logic at 50 us, with clk and rst_n low until the logic rail is up. The figures are taken from 1.5 to 50 us: the largest product of the z and s gate nets (zero when no pad switch pair is ever on together), the largest voltage across either gap, and the largest current from vs. The last figure is Vout minus (1 + x) vs/2 at x = 0.4 once the loop has run 25 us. No pad switch pair conducts, because z and s are never both above a threshold (a product of 2.5e-7 V² is 0.5 mV on one gate at vs). The largest gap voltage, 1.6 mV at ss_hot, pulls with (1.6 mV / 2.72 V)² = 3.5e-7 of the pull-in force, so no field of any weight reaches the gaps.
 
 | Command | Corner | z times s | Gap A | Gap B | Peak current from vs | Vout error after start |
 |---|---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml sequencing --corner tt` | tt | 2.5e-9 V² | 1.3 uV | 1.3 uV | 173 uA | -1.27 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner tt` | tt | 1.3e-9 V² | 4.9 uV | 4.7 uV | 173 uA | 0.16 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner ss_cold` | ss_cold | 7.8e-12 V² | 0.24 mV | 0.23 mV | 150 uA | 0.13 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner ss_hot` | ss_hot | 2.5e-7 V² | 1.61 mV | 1.58 mV | 169 uA | -0.60 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner ff_cold` | ff_cold | 4.1e-9 V² | 0.25 uV | 0.25 uV | 177 uA | 0.31 mV |
 
 ## Residue of the autozero kick on M
 
-When za closes, the OTA output comes from H and kicks C3. The figure is M minus VR at the end of sub-phase a in the 12th sample, at x = 0 (case 1) and x = 0.5 (case 2). The difference is the residue that the autozero leaves, and it reaches Vout about five times larger.
+When za closes, the OTA output comes from H and kicks C3. The figure is M minus VR at the end of sub-phase a in the 12th sample, at x = 0 (case 1) and x = 0.5 (case 2). The difference is the residue that the autozero leaves, and it reaches Vout about five times larger, so 0.27 mV on M is about 1.35 mV at Vout, 0.18 % of the 0.75 V that x = 0.5 puts on Vout. That is inside the 0.35 % of the sensitivity budget that case R7 of the design review sets aside for it.
 
 | Command | Corner | Case 1 | Case 2 | Residue at x = 0.5 |
 |---|---|---|---|---|
-| `signoff sim signoff/laurel.toml residue --corner ss_hot` | ss_hot | 22 uV | 753 uV | 0.73 mV on M |
+| `signoff sim signoff/laurel.toml residue --corner ss_hot` | ss_hot | 9 uV | 279 uV | 0.27 mV on M |
 
 ## Pad-driver skew
 
 SAV and SBG share the gate net s and sb, so a skew between them cannot be set in the product. The skew run, for case R1 of the design review, sets one on purpose in a copy. The patch tests/cases/pad_skew.patch gives SBG and its dummies a gate net of their own (sbg, sbgb) from a second pad driver, whose input is a copy of s_drive through an RC and a comparator. scripts/pad_skew.sh applies it to copies of the switch network and of the cells netlist, then runs the loop at x = 0.4 with both strays twice, once with the copy undelayed and once delayed by 2 ns. Both runs have the same split drive, so only the delay differs between them.
 
-The gate skew is the time from sb falling through vs/2 (the PMOS of SAV closing) to sbg rising through vs/2 (the NMOS of SBG closing), where the 12th sample enters c. Vout is compared with (1 + x)·vs/2 at the end of the 12th sample, where si starts to fall as in the loop benches, and again 5 ns before that clock edge. Vout must move by less than 0.2 mV between the two runs. The last column is the time from sbg falling to z rising, both at 10 % of vs, where the 12th sample enters a. It is printed because the interlock of z reads s and not sbg.
+The gate skew is the time from sb falling through vs/2 (the PMOS of SAV closing) to sbg rising through vs/2 (the NMOS of SBG closing), where the 12th sample enters c. Vout is compared with (1 + x)·vs/2 at the end of the 12th sample, where si starts to fall as in the loop benches, and again 5 ns before that clock edge, where the bench reads its own supply. Vout must move by less than 0.2 mV between the two runs. The last column is the time from sbg falling to z rising, both at 10 % of vs, where the 12th sample enters a. It is printed because the interlock of z reads s and not sbg.
 
 | Command | Corner | Case | Gate skew | Vout error at the sample | Vout error 5 ns before the edge | SBG off to z on |
 |---|---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml pad_skew --corner tt` | tt | undelayed | 0.366 ns | 0.2193 mV | -0.00748 mV | 3.67 ns |
-| | tt | delayed | 2.367 ns | 0.2127 mV | -0.00751 mV | 1.64 ns |
+| `signoff sim signoff/laurel.toml pad_skew --corner tt` | tt | undelayed | 0.364 ns | 0.2840 mV | 0.1440 mV | 3.67 ns |
+| | tt | delayed | 2.377 ns | 0.2840 mV | 0.1440 mV | 1.59 ns |
 
-The delay added 2.001 ns of skew at the gates. Vout moved by -6.6 uV at the sample and by -0.04 uV 5 ns before the edge, both well inside 0.2 mV.
-
-The two readings differ by about 0.23 mV in both runs, mostly because vs dips by 0.35 mV at the clock edge, while the network draws its switching current through the 1 Ohm of the bench fixture, and the error is taken against vs at that instant. The -6.6 uV shift follows the difference of that dip between the runs (0.354 and 0.345 mV). The loop benches read their samples at the same instant, so the function figure at tt (0.212 mV) contains the same dip.
+The delay added 2.013 ns of skew at the gates. Vout moved by -0.04 uV at the sample and by -0.05 uV 5 ns before the edge, both far inside 0.2 mV. The bench compares Vout at the sample with vs at the same instant, where vs dips by 0.33 mV at the clock edge, so its first reading is about 0.14 mV above its second. The loop benches read vs 50 ns ahead of the sample for that reason (Design failures, Loop and benches). This run was made on commit 4380035 with the delay resistor at 2.65 kOhm, its value in the committed patch.
 
 ## Reset released in each sub-phase
 
@@ -68,20 +75,20 @@ The figures are the smallest break-before-make gap, the shortest pulse on any ga
 
 | Command | Corner | Release in | First a | Smallest gap | Shortest pulse | z with s | SZ, SP, SH | Vout error |
 |---|---|---|---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml release --corner tt` | tt | p | 2 us | 2.69 ns | 486 ns | 0 ns | 0 ns | 0.212 mV |
-| | tt | c | 3 us | 2.69 ns | 486 ns | 0 ns | 0 ns | 0.212 mV |
-| | tt | i | 3 us | 2.69 ns | 486 ns | 0 ns | 0 ns | 0.212 mV |
-| | tt | a | 4 us | 2.67 ns | 486 ns | 0 ns | 0 ns | 0.212 mV |
-| `signoff sim signoff/laurel.toml release --corner ss_hot` | ss_hot | p | 2 us | 4.38 ns | 478 ns | 0 ns | 0 ns | -0.622 mV |
-| | ss_hot | c | 3 us | 4.38 ns | 478 ns | 0 ns | 0 ns | -0.621 mV |
-| | ss_hot | i | 3 us | 4.38 ns | 478 ns | 0 ns | 0 ns | -0.621 mV |
-| | ss_hot | a | 4 us | 4.38 ns | 478 ns | 0 ns | 0 ns | -0.612 mV |
-| `signoff sim signoff/laurel.toml release --corner ff_cold` | ff_cold | p | 2 us | 1.81 ns | 490 ns | 0 ns | 0 ns | 0.494 mV |
-| | ff_cold | c | 3 us | 1.81 ns | 490 ns | 0 ns | 0 ns | 0.494 mV |
-| | ff_cold | i | 3 us | 1.81 ns | 490 ns | 0 ns | 0 ns | 0.494 mV |
-| | ff_cold | a | 4 us | 1.81 ns | 490 ns | 0 ns | 0 ns | 0.494 mV |
+| `signoff sim signoff/laurel.toml release --corner tt` | tt | p | 2 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
+|  | tt | c | 3 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
+|  | tt | i | 3 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
+|  | tt | a | 4 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
+| `signoff sim signoff/laurel.toml release --corner ss_hot` | ss_hot | p | 2 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.765 mV |
+|  | ss_hot | c | 3 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.765 mV |
+|  | ss_hot | i | 3 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.765 mV |
+|  | ss_hot | a | 4 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.756 mV |
+| `signoff sim signoff/laurel.toml release --corner ff_cold` | ff_cold | p | 2 us | 1.86 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
+|  | ff_cold | c | 3 us | 1.87 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
+|  | ff_cold | i | 3 us | 1.87 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
+|  | ff_cold | a | 4 us | 1.87 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
 
-Over the four cases the longest switch edge was 16.0 ns at tt, 25.4 ns at ss_hot and 11.0 ns at ff_cold, and the largest rail excess 0.044, 0.038 and 0.052 V. These figures agree with those of the loop bench at the same corner (Laurel-Balance, Results) within 0.02 mV and 0.1 ns, so the release point leaves no trace once the loop runs.
+At tt the Vout error agrees with that of the loop bench (0.057 mV) within 1 uV, so the release point leaves no trace once the loop runs.
 
 ## Crossings of the ranges
 
@@ -102,16 +109,17 @@ The shortest bench of each block was run once at each corner with `signoff sim s
 | ota_dc, out_error_mv | ota_output_error, at most 0.15 mV | 0.024 mV | 0.022 mV | 0.024 mV | 0.022 mV | 0.083 mV |
 | ota_ac, phase_margin_deg | ota_stability, at least 60 deg | 86.7 deg | 86.5 deg | 86.7 deg | 86.7 deg | 86.6 deg |
 | buffer_ac, phase_margin_deg | buffer_stability, at least 60 deg | 79.7 deg | 62.2 deg | 64.3 deg | 62.0 deg | 82.3 deg |
-| buffer_tran, settle_ns | none yet (the buffer-recovery budget of 800 ns is open) | 386 ns | 423 ns | 359 ns | 461 ns | 389 ns |
-| level_shifter, slowest rise or fall of either shifter | none | 1.38 ns | 1.47 ns | 1.38 ns | 2.00 ns | 0.73 ns |
+| buffer_tran, settle_ns | buffer_recovery, at most 800 ns | 386 ns | 423 ns | 359 ns | 461 ns | 389 ns |
+| level_shifter, slowest rise or fall of either shifter | none | 1.75 ns | 1.85 ns | 1.75 ns | 2.52 ns | 0.91 ns |
 | level_shifter, powerup_ok | none (sub-phase a without vdd_logic) | 1 | 1 | 1 | 1 | 1 |
 | sw_array, settle_tau_ns | switch_settling, at most 100 ns | 68.9 ns | 55.2 ns | 68.9 ns | 82.8 ns | 33.5 ns |
-| loop, vm_error_mv | function, ±15 mV | 0.161 mV | 0.0077 mV | 0.463 mV | 0.070 mV | 0.285 mV |
-| loop, min_gap_ns | switch_gap, at least 1 ns | 2.99 ns | 3.30 ns | 2.86 ns | 4.21 ns | 1.89 ns |
-| loop, edge_ns | switch_edge, at most 30 ns | 17.3 ns | 19.5 ns | 16.9 ns | 24.7 ns | 11.3 ns |
+| loop, vm_error_mv | function, ±15 mV | 0.009 mV | -0.122 mV | 0.325 mV | -0.052 mV | -0.048 mV |
+| loop, min_gap_ns | switch_gap, at least 1 ns | 3.05 ns | 3.33 ns | 2.95 ns | 4.29 ns | 1.93 ns |
+| loop, edge_ns | switch_edge, at most 30 ns | 17.6 ns | 19.7 ns | 17.2 ns | 25.2 ns | 11.4 ns |
 | loop, pulse_ns | switch_pulse, at least 400 ns | 485 ns | 483 ns | 485 ns | 478 ns | 490 ns |
 | loop, overlap_ns | switch_overlap, 0 ns | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| loop, rail_excess_v | rail_excess, at most 0.1 V | 0.071 V | 0.042 V | 0.067 V | 0.039 V | 0.052 V |
-| loop, vmax_device_v | none (3.3 V rating) | 3.05 V | 3.04 V | 3.05 V | 3.04 V | 3.65 V |
+| loop, pad_overlap_ns | none (z with s) | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
+| loop, rail_excess_v | rail_excess, at most 0.1 V | 0.069 V | 0.044 V | 0.069 V | 0.033 V | 0.055 V |
+| loop, vmax_device_v | none (3.3 V rating) | 3.05 V | 3.04 V | 3.05 V | 3.03 V | 3.66 V |
 
-The buffer keeps the least margin. Its phase margin falls to 62.0 deg at ss_hot_bcs and 62.2 deg at ff_hot_low, in both cases with 40 pF at mid-range input. Its Miller capacitors are kit MIM capacitors with rhigh resistors in series, and best-case passives take 15 deg of margin at ss_cold (79.7 against 64.3 deg). The OTA, level-shifter and switch-array figures in the table are the same at ss_cold and ss_cold_bcs, because the only kit resistors and capacitors in their benches are the VR divider of the OTA and its capacitor. At ff_cold_wcs the largest device voltage is 3.65 V, the overstress at vs = 3.6 V that Laurel-Balance states under Results.
+The buffer keeps the least margin. Its phase margin falls to 62.0 deg at ss_hot_bcs and 62.2 deg at ff_hot_low, in both cases with 40 pF at mid-range input. Its Miller capacitors are kit MIM capacitors with rhigh resistors in series, and best-case passives take 15 deg of margin at ss_cold (79.7 against 64.3 deg). The OTA, level-shifter and switch-array figures in the table are the same at ss_cold and ss_cold_bcs, because the only kit resistors and capacitors in their benches are the VR divider of the OTA and its capacitor. At ff_cold_wcs the largest device voltage is 3.66 V, the overstress at vs = 3.6 V that Laurel-Balance states under Results.

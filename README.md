@@ -73,42 +73,43 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 ## Results
 
-The loop benches simulate the extracted OTA and switch array (capacitance only) with every other block as its schematic, with junction areas and the estimated wire loads of the top level. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
+The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
 
-The table comes from the whole run of `.ci/run` on a clean clone of commit 65161ca on 2026-12-23, which took 29.4 minutes on 8 cores and ended SIGNOFF OPEN, with every open item in signoff/pending. Every row in the table is met at every corner shown.
+The table comes from the whole run of `.ci/run` on a clean clone of commit b2c2f44 on 2026-12-23, which took 31.4 minutes on 8 cores and ended SIGNOFF OPEN, with every open item in signoff/pending. Every row in the table is met at every corner shown.
 
-With x = 0 the offset was 0.741, 0.747 and 0.690 mV at -40, 27 and 125 C. The largest voltage across any terminal pair of a device in the switch network and level shifters was 3.34 V at tt and 3.65 V at ff_cold (vs = 3.6 V), both in a level-shifter latch PMOS. The sg13_hv devices are rated at 3.3 V, so at the top of the supply range the switch gates, level shifters and pad drivers are overstressed by up to 0.35 V.
+With x = 0 the offset was 0.674, 0.713 and 0.674 mV at -40, 27 and 125 C. The largest voltage across any terminal pair of a device in the switch network and level shifters was 3.34 V at tt and 3.66 V at ff_cold (vs = 3.6 V), both in the latch of the B level shifter. The sg13_hv devices are rated at 3.3 V, so at the top of the supply range the switch gates, level shifters and pad drivers are overstressed by up to 0.36 V.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| function_typ, Vout - 1.4·vs/2 at x = 0.4 | ±15 mV | 0.212 mV |  |  |  |
-| function, the same at every corner | ±15 mV | 0.212 mV | 0.161 mV | -0.632 mV | 0.494 mV |
-| offset at x = 0, 16 mismatch samples | ±6 mV | 0.49 to 0.84 mV |  |  |  |
-| offset_drift, offset change from -40 to 125 C | < 3 mV | 0.0574 mV |  |  |  |
-| inl, INL over x = ±0.5, share of span | < 0.1 % | 0.0068 % | 0.00754 % | 0.0117 % | 0.00552 % |
-| sensitivity, sensitivity error, strays present | ±1 % | -0.0673 % | -0.0683 % | -0.17 % | -0.0337 % |
+| function_typ, Vout - 1.4·vs/2 at x = 0.4 | ±15 mV | 0.0574 mV |  |  |  |
+| function, the same at every corner | ±15 mV | 0.0574 mV | 0.0087 mV | -0.777 mV | 0.227 mV |
+| offset at x = 0, 16 mismatch samples | ±6 mV | 0.588 to 0.903 mV |  |  |  |
+| offset_drift, offset change from -40 to 125 C | < 3 mV | 0.0394 mV |  |  |  |
+| inl, INL over x = ±0.5, share of span | < 0.1 % | 0.00837 % | 0.00959 % | 0.0134 % | 0.00744 % |
+| sensitivity, sensitivity error, strays present | ±1 % | -0.0795 % | -0.0827 % | -0.179 % | -0.0502 % |
 | settling to 0.1 % after the step to x = 0.4 | < 100 us | 35.8 us | 43.8 us | 47.8 us | 29.8 us |
-| overshoot of that step | < 2 % | 2.33e-06 % | 1.1e-05 % | 2.54e-05 % | 0.000371 % |
+| overshoot of that step | < 2 % | 0.000202 % | 0.000266 % | 0.00027 % | 0.000477 % |
 | noise, 10 Hz to 1 kHz (estimate) | < 50 uV | 29.3 uV | 25.3 uV | 34.5 uV | 25.8 uV |
 | supply_current, current of both rails | < 300 uA | 185 uA |  |  |  |
 | buffer_stability, buffer phase margin | >= 60 deg | 70.3 deg | 79.7 deg | 72.6 deg | 66.3 deg |
 | ota_stability, OTA phase margin | >= 60 deg | 86.6 deg | 86.7 deg | 86.7 deg | 86.6 deg |
 | startup from either rail | < 200 us | 48.4 us | 54.4 us | 56.4 us | 42.4 us |
-| switch_gap, smallest break-before-make gap | >= 1 ns | 2.69 ns | 2.99 ns | 4.38 ns | 1.83 ns |
-| switch_edge, longest switch edge | <= 30 ns | 16 ns | 17.3 ns | 25.3 ns | 11 ns |
-| switch_pulse, shortest gate pulse | >= 400 ns | 486 ns | 485 ns | 478 ns | 490 ns |
+| switch_gap, smallest break-before-make gap | >= 1 ns | 2.73 ns | 3.05 ns | 4.46 ns | 1.87 ns |
+| switch_edge, longest switch edge | <= 30 ns | 16.2 ns | 17.6 ns | 25.8 ns | 11.2 ns |
+| switch_pulse, shortest gate pulse | >= 400 ns | 486 ns | 485 ns | 477 ns | 490 ns |
 | switch_overlap, overlap of SZ, SP and SH | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| loop_gain_strays, k with both strays | >= 0.2 | 0.362 | 0.348 | 0.264 | 0.478 |
-| loop_gain_bare, k with no strays | <= 0.95 | 0.645 | 0.602 | 0.471 | 0.821 |
-| rail_excess, excursion beyond a rail in the switch network | <= 0.1 V | 0.0437 V | 0.071 V | 0.0384 V | 0.0521 V |
+| loop_gain_strays, k with both strays | >= 0.2 | 0.362 | 0.348 | 0.264 | 0.477 |
+| loop_gain_bare, k with no strays | <= 0.95 | 0.645 | 0.603 | 0.471 | 0.821 |
+| rail_excess, excursion beyond a rail in the switch network | <= 0.1 V | 0.0535 V | 0.0687 V | 0.0355 V | 0.0554 V |
 | reset_field, pad to Vout with rst_n low | <= 0.05 V | 0 V | 0 V | 1e-06 V | 0 V |
+| buffer_recovery, recovery from a 4 pC pad kick to 0.1 mV | <= 800 ns | 326 ns | 386 ns | 436 ns | 240 ns |
 | ota_output_error, OTA output error | <= 0.15 mV | 0.037 mV | 0.024 mV | 0.022 mV | 0.083 mV |
 
 ## Simulation rate and CI time
 
 The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
 
-The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin.
+The clean-clone run of `.ci/run` above took 31.4 minutes on 8 cores, with two other workers on the machine, and used 196 minutes of CPU (user time of the run and its children). On 2 cores the same work takes about 98 minutes, from that CPU time, which is inside the 120 minutes allowed.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 

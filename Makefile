@@ -43,7 +43,7 @@ build/saves.spice: $(NETLISTS) spice/switches.spice spice/laurel.spice scripts/f
 # Draw a leaf cell with its Magic script
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 

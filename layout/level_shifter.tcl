@@ -1,20 +1,14 @@
 # Level shifter layout
 
+source layout/draw.tcl
+
 # The low-output variant sets its own cell name and then runs this script
 if {![info exists cell]} {
     set cell level_shifter
 }
 
-# Kit PCell geometry, in um
-set contact_offset 0.19
-set centre_shift 0.095
-set gate_contact 0.22
-set narrow 0.5
-
 # Pitches and spacings, in um
-set wire 0.3
-set stub 0.2
-set via 0.2
+set narrow 0.5
 set rail_height 0.8
 set well_surround 0.7
 
@@ -75,126 +69,42 @@ set bridge_y 7.5
 set bridge_end [expr {$column(e) - 0.7}]
 set ports {in vdd_logic vs vss ibias out}
 
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pitch {length} {
-    global contact_offset
-    return [expr {$length + 2 * $contact_offset}]
-}
-
-# Place one device with its gate pad toward the middle of the cell. The kit
-# centres the cell on its bounding box, 0.095 um off the diffusion toward the pad.
-# Only a wide thick-oxide drain gets the kit's via, because a via on a source
-# leaves too small an m2 island (M2.d) and one on a thin-oxide device sits too
-# close to its gate pad (M2.b). The kit's drain is the left contact.
+# Place one device with its gate pad toward the middle of the cell. Only a wide
+# thick-oxide drain gets the kit's via, because a via on a source leaves too
+# small an m2 island (M2.d) and one on a thin-oxide device sits too close to its
+# gate pad (M2.b). The kit's drain is the left contact.
 proc place {instance type w length x y side drain} {
-    global cell device centre_shift narrow
+    global device narrow
     set vias [expr {$w < $narrow || [string match *_lv_* $type] ? 0 : 100}]
     set topc [expr {$side eq "top"}]
     set def [magic::gencell_makecell sg13g2::$type w $w l $length nf 1 m 1 \
         topc $topc botc [expr {1 - $topc}] \
         viadrn [expr {$drain == 0 ? $vias : 0}] viasrc [expr {$drain == 1 ? $vias : 0}]]
-    load $cell
-    set origin_y [expr {$topc ? $y + $centre_shift : $y - $centre_shift}]
-    getcell $def child 0 0 parent [snap $x]um [snap $origin_y]um
-    identify $instance
-    set device($instance) [dict create x $x y $y w $w l $length side $side vias $vias]
+    place_device $def $instance $x $y $w $length 1 $side
+    dict set device($instance) vias $vias
 }
 
-proc contact_x {instance index} {
-    global device
-    dict with device($instance) {}
-    return [expr {$x + ($index - 0.5) * [pitch $l]}]
-}
-
-proc pad_y {instance} {
-    global device gate_contact
-    dict with device($instance) {}
-    set offset [expr {$w / 2.0 + $gate_contact}]
-    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
-}
-
-# Take a contact out on the side away from the gate pad to a track, through the
+# Take a drain out on the side away from the gate pad to a track, through the
 # kit's via on a wide device and through an m1 tail and via1 on a narrow one,
 # whose short m2 is drawn wider to meet the minimum area (M2.d)
-proc contact_to {instance index track_y} {
-    global device via stub wire
+proc drain_to {instance index track_y} {
+    global device via wire
     dict with device($instance) {}
+    if {$vias} {
+        return [contact_to $instance $index $track_y]
+    }
     set contact [contact_x $instance $index]
     set sign [expr {$track_y > $y ? 1 : -1}]
-    if {$vias} {
-        set from $y
-        set width $stub
-    } else {
-        set from [expr {$y + $sign * ($w / 2.0 + 0.25)}]
-        rect m1 [expr {$contact - $wire / 2}] $y [expr {$contact + $wire / 2}] [expr {$from + $sign * ($via / 2 + 0.05)}]
-        square via1 $contact $from $via
-        set from [expr {$from - $sign * ($via / 2 + 0.05)}]
-        set width $wire
-    }
-    rect m2 [expr {$contact - $width / 2}] $from [expr {$contact + $width / 2}] [expr {$track_y + $sign * $wire / 2}]
+    set from [expr {$y + $sign * ($w / 2.0 + 0.25)}]
+    rect m1 [expr {$contact - $wire / 2}] $y [expr {$contact + $wire / 2}] [expr {$from + $sign * ($via / 2 + 0.05)}]
+    square via1 $contact $from $via
+    set from [expr {$from - $sign * ($via / 2 + 0.05)}]
+    rect m2 [expr {$contact - $wire / 2}] $from [expr {$contact + $wire / 2}] [expr {$track_y + $sign * $wire / 2}]
     square via2 $contact $track_y $via
     return $contact
 }
 
-# Run a source contact to its rail in m1
-proc contact_to_rail {instance index rail_y} {
-    global device wire
-    dict with device($instance) {}
-    set contact [contact_x $instance $index]
-    rect m1 [expr {$contact - $wire / 2}] $y [expr {$contact + $wire / 2}] $rail_y
-}
-
-# Take a gate pad to a track
-proc gate_to {instance target_y} {
-    global device via stub wire
-    set x [dict get $device($instance) x]
-    set from [pad_y $instance]
-    set sign [expr {$target_y > $from ? 1 : -1}]
-    rect m2 [expr {$x - $stub / 2}] $from [expr {$x + $stub / 2}] [expr {$target_y + $sign * $wire / 2}]
-    square via2 $x $target_y $via
-    return $x
-}
-
-proc gate_join {lower upper} {
-    global device stub
-    set x [dict get $device($lower) x]
-    rect m2 [expr {$x - $stub / 2}] [pad_y $lower] [expr {$x + $stub / 2}] [pad_y $upper]
-}
-
-# Keep a via on a track, to draw each track segment once all are known
-proc join_track {track_y net x} {
-    global segments
-    lappend segments([list $track_y $net]) $x
-}
-
-proc tap {diffusion contact x1 x2 tap_y} {
-    rect $diffusion $x1 [expr {$tap_y - 0.18}] $x2 [expr {$tap_y + 0.18}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$tap_y - 0.08}] [expr {$x2 - 0.1}] [expr {$tap_y + 0.08}]
-}
-
-# Start from an empty folder of its own
-set out build/layout/$cell
-file mkdir $out
-cd $out
-foreach old [glob -nocomplain *.mag *.ext] {
-    file delete $old
-}
-cellname rename (UNNAMED) $cell
-box values 0 0 0 0
+start_cell $cell
 array set segments {}
 
 # Place the NMOS row on one bottom line and the PMOS row on one top line
@@ -222,7 +132,7 @@ foreach entry $devices {
         set track_y $track_p
         set rail_y $rail_bottom_vs
     }
-    join_track $track_y $drain_net [contact_to $instance $drain $track_y]
+    join_track $track_y $drain_net [drain_to $instance $drain $track_y]
     contact_to_rail $instance [expr {1 - $drain}] $rail_y
 }
 
@@ -243,11 +153,7 @@ foreach {net levels} $spine_levels {
     foreach index $levels {
         lappend stops $level($index)
     }
-    foreach stop $stops {
-        square via3 $x $stop $via
-        join_track $stop $net $x
-    }
-    rect m4 [expr {$x - $wire / 2}] [expr {$track_n - $wire / 2}] [expr {$x + $wire / 2}] [expr {$track_p + $wire / 2}]
+    draw_spine $net $x $stops $track_n $track_p
 }
 
 # Carry inb from its spine to the gate of XM2
@@ -259,14 +165,12 @@ foreach x [list $spine(inb) $bridge_end] {
 }
 rect m5 [expr {$spine(inb) - $wire / 2}] [expr {$bridge_y - $wire / 2}] [expr {$bridge_end + $wire / 2}] [expr {$bridge_y + $wire / 2}]
 
-# Draw every track segment in m3
-array set label_at {}
+# Draw the tracks, labelling in and ibias in the middle of theirs
+draw_tracks
 foreach key [array names segments] {
     lassign $key track_y net
-    set xs [lsort -real $segments($key)]
-    rect m3 [expr {[lindex $xs 0] - $wire / 2}] [expr {$track_y - $wire / 2}] \
-        [expr {[lindex $xs end] + $wire / 2}] [expr {$track_y + $wire / 2}]
     if {$net in {in ibias}} {
+        set xs [lsort -real $segments($key)]
         set label_at($net) [list [expr {([lindex $xs 0] + [lindex $xs end]) / 2}] $track_y m3]
     }
 }
@@ -296,24 +200,7 @@ set well_top [expr {$rail_top + $well_surround}]
 rect nwell [expr {$left - 0.2}] $well_bottom $well_split $well_top
 rect nwell $vs_well_left $well_bottom [expr {$right + 0.3}] $well_top
 
-# Label the ports in the order of the schematic
-set index 1
-foreach net $ports {
-    lassign $label_at($net) label_x label_y layer
-    box values [snap $label_x]um [snap $label_y]um [snap $label_x]um [snap $label_y]um
-    label $net c $layer
-    select area label
-    port make $index
-    select clear
-    incr index
-}
-
-# Write the cell
-select top cell
-set bounds [box values]
-puts [format "$cell: %.2f x %.2f um" [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
-    [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
-writeall force
-gds write ../$cell.gds
-puts "$cell: wrote build/layout/$cell.gds"
+# Label the ports and write the cell
+label_ports $ports label_at
+write_cell $cell
 quit -noprompt

@@ -1,19 +1,16 @@
 # OTA layout
 
+source layout/draw.tcl
+
+set cell ota
+
 # Kit PCell geometry, in um
-set contact_offset 0.19
-set diffusion_end 0.15
-set centre_shift 0.095
-set gate_contact 0.22
-set gate_pad 0.145
 set poly_end 0.18
 set head_pitch 1.48
 set head_offset 0.24
 
 # Rules and pitches taken here, in um
 set device_gap 0.6
-set wire 0.3
-set via 0.2
 set tap_space 1.0
 set well_gap 2.5
 set well_surround 1.2
@@ -131,24 +128,8 @@ set divider_links {top 4 bottom 2 bottom 6}
 # MIM cap, drawn by the kit's generator without its dialog check, which clamps a
 # cap_cmim to 30 um. The deck allows up to 5625 um2 (MIM.g).
 set cap_size 45
-set cap_plate_surround 0.6
 set cap_left -19.6
 set cap_bottom -1.5
-
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # Keep each m3 shape with its net, to look for shorts at the end
 proc m3 {net x1 y1 x2 y2} {
@@ -157,51 +138,16 @@ proc m3 {net x1 y1 x2 y2} {
     lappend metal3 [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-proc finger_pitch {length} {
-    global contact_offset
-    return [expr {$length + 2 * $contact_offset}]
-}
-
-proc device_width {length fingers} {
-    global diffusion_end
-    return [expr {$fingers * [finger_pitch $length] + 2 * $diffusion_end}]
-}
-
-# Place one device by the centre of its diffusion. The kit centres a cell on its
-# bounding box, so with a gate pad on one side only the origin sits 0.095 um off the
-# diffusion centre, toward the pad.
+# Place one device, making each kit cell once for all devices of its size
 proc place {instance type w length fingers x y side} {
-    global device centre_shift madecells
+    global madecells
     set topc [expr {$side eq "top"}]
     set key [list $type $w $length $fingers $topc]
     if {![info exists madecells($key)]} {
         set madecells($key) [magic::gencell_makecell sg13g2::$type w $w l $length nf $fingers \
             topc $topc botc [expr {1 - $topc}]]
     }
-    load ota
-    set origin_y [expr {$topc ? $y + $centre_shift : $y - $centre_shift}]
-    getcell $madecells($key) child 0 0 parent [snap $x]um [snap $origin_y]um
-    identify $instance
-    set device($instance) [dict create x $x y $y w $w l $length nf $fingers side $side]
-}
-
-proc contact_x {instance index} {
-    global device
-    dict with device($instance) {}
-    return [expr {$x + ($index - $nf / 2.0) * [finger_pitch $l]}]
-}
-
-proc gate_x {instance index} {
-    global device
-    dict with device($instance) {}
-    return [expr {$x + ($index + 0.5 - $nf / 2.0) * [finger_pitch $l]}]
-}
-
-proc pad_y {instance} {
-    global device gate_contact
-    dict with device($instance) {}
-    set offset [expr {$w / 2.0 + $gate_contact}]
-    return [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+    place_device $madecells($key) $instance $x $y $w $length $fingers $side
 }
 
 # Put a via2 on a contact, running its m2 past the diffusion on the side
@@ -277,7 +223,7 @@ proc tie {instance index} {
 }
 
 # Draw a tap strip with an m3 rail over it and via stacks along it
-proc tap {net tap_y x1 x2} {
+proc tap_rail {net tap_y x1 x2} {
     global via wire
     if {$net eq "vs"} {
         set diffusion hvnsd
@@ -304,15 +250,7 @@ proc bar_x {index} {
     return [expr {$resistor_x + ($index - ($bars - 1) / 2.0) * $head_pitch}]
 }
 
-# Start from an empty folder of its own, because build/layout is shared with other cells
-set out build/layout
-file mkdir $out/ota
-cd $out/ota
-foreach old [glob -nocomplain *.mag *.ext] {
-    file delete $old
-}
-load ota
-box 0 0 0 0
+start_cell $cell
 set metal3 {}
 array set spine_stops {}
 
@@ -378,7 +316,7 @@ foreach {instance index} $ties {
 }
 foreach entry $taps {
     lassign $entry net tap_y
-    tap $net $tap_y -$tap_reach($net) $tap_reach($net)
+    tap_rail $net $tap_y -$tap_reach($net) $tap_reach($net)
 }
 
 # Cover the PMOS rows and their taps with one n-well
@@ -387,12 +325,7 @@ rect nwell -$well_edge $well_bottom $well_edge $well_top
 
 # Place the cap over the NMOS rows
 puts "ota: placing the cap and the divider"
-set cap_x [expr {$cap_left + $cap_size / 2.0 + $cap_plate_surround}]
-set cap_y [expr {$cap_bottom + $cap_size / 2.0 + $cap_plate_surround}]
-set cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_size l $cap_size]
-load ota
-getcell $cell child 0 0 parent [snap $cap_x]um [snap $cap_y]um
-identify XCVR
+lassign [place_cap XCVR $cap_size $cap_left $cap_bottom] cap_x cap_y
 set plate_right [expr {$cap_x + $cap_size / 2.0 + $cap_plate_surround}]
 
 # Drop the top plate (vr) through TopMetal1 and an m5 island beside the plate
@@ -409,10 +342,7 @@ set vr_label [list $drop_x [expr {$drop_y + 3.0}]]
 # on 2 3 6 7, with a dummy bar at each end
 set first_tap [lindex $taps end 1]
 set resistor_y [expr {$first_tap - $head_y - 1.6 - 0.9 * [llength $divider_top]}]
-set cell [magic::gencell_makecell sg13g2::rhigh {*}$resistor bar 0]
-load ota
-getcell $cell child 0 0 parent [snap $resistor_x]um [snap $resistor_y]um
-identify XR
+place_cell [magic::gencell_makecell sg13g2::rhigh {*}$resistor bar 0] XR $resistor_x $resistor_y
 set head(top) [expr {$resistor_y + $head_y}]
 set head(bottom) [expr {$resistor_y - $head_y}]
 set line_x(vr) $drop_x
@@ -515,7 +445,7 @@ if {$shorts > 0} {
     error "ota: $shorts m3 conflicts"
 }
 
-# Label the ports in the order of the schematic
+# Label the ports on small squares and write the cell
 set label_at(vs) [list $spine(vs) [expr {$cell_top - 0.3}] m4]
 set label_at(vss) [list $spine(vss) [expr {$cell_bottom + 0.3}] m4]
 set label_at(ibias) [list $spine(ibias) [expr {$cell_top - 0.3}] m4]
@@ -523,41 +453,7 @@ set label_at(inp) [list $spine(inp) [expr {[lindex $spine_span(inp) 0] + $spine_
 set label_at(inm) [list $spine(inm) [expr {[lindex $spine_span(inm) 0] + $spine_overhang}] m4]
 set label_at(out) [list $spine(out) [expr {[lindex $spine_span(out) 0] + 0.3}] m4]
 set label_at(vr) [list {*}$vr_label m4]
-set index 1
-foreach net $ports {
-    lassign $label_at($net) label_x label_y layer
-    box values [snap [expr {$label_x - 0.1}]]um [snap [expr {$label_y - 0.1}]]um \
-        [snap [expr {$label_x + 0.1}]]um [snap [expr {$label_y + 0.1}]]um
-    label $net c $layer
-    select area label
-    port make $index
-    select clear
-    incr index
-}
-
-# Write the cell
-select top cell
-set bounds [box values]
-puts [format "ota: %.2f x %.2f um" [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
-    [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
-writeall force
-gds write ../ota.gds
-
-# Add the implants of the rhigh bars that Magic leaves out of its GDS, nSD (7/0) and
-# EXTBlock (111/0). Both are copies of the pSD around the bars, because the kit's deck
-# wants nSD and pSD identical there (Rhi.b).
-exec python3 -c {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.cell(sys.argv[2])
-def region(layer):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
-implant = region(14).interacting(region(128))
-for layer in (7, 111):
-    top.shapes(layout.layer(layer, 0)).insert(implant)
-layout.write(sys.argv[1])
-} ../ota.gds ota
-puts "ota: wrote $out/ota.gds"
+label_ports $ports label_at 0.2
+write_cell $cell
+add_rhigh_implants $cell
 quit -noprompt

@@ -1,20 +1,13 @@
 # Switch array layout
 
-# Kit PCell geometry, in um. The PCell centres its bounding box on the origin, so
-# with a gate contact on one side only the diffusion sits 0.095 um off centre.
-set contact_offset 0.19
-set diffusion_end 0.15
-set centre_shift 0.095
-set gate_contact 0.22
-set gate_pad 0.145
+source layout/draw.tcl
+
+set cell sw_array
 
 # Pitches and spacings, in um
 set device_gap 0.6
 set narrow 0.5
 set track_pitch 0.6
-set wire 0.3
-set stub 0.2
-set via 0.2
 set margin 0.35
 set gate_margin 1.35
 set vertical_offset 0.55
@@ -44,39 +37,7 @@ set switches {
 set ports {pad_a pad_b vout n p vr o m h z zb s sb zc zcb zr zrb za zab zp zpb si sib vs vss}
 set globals {vout pad_a pad_b o}
 
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc finger_pitch {length} {
-    global contact_offset
-    return [expr {$length + 2 * $contact_offset}]
-}
-
-proc device_width {length fingers} {
-    global diffusion_end
-    return [expr {$fingers * [finger_pitch $length] + 2 * $diffusion_end}]
-}
-
-# Work in a folder of this cell's own, emptied first
-set out build/layout/sw_array
-file mkdir $out
-cd $out
-foreach old [glob -nocomplain *.mag] {
-    file delete $old
-}
-cellname rename (UNNAMED) sw_array
-box values 0 0 0 0
+start_cell $cell
 
 # Set the rows and tracks from the widest fingers
 set widest_n 0
@@ -118,36 +79,27 @@ proc drop_y {net} {
     return [expr {$rail_vss + $rail_height - 0.22}]
 }
 
-# Place one device by the centre of its diffusion and return its terminals.
-# Fingers under 0.5 um get no vias on their contacts, because the kit's via there
-# overhangs the diffusion and crowds the gate contact (M1.b, M1.d, M2.b).
+# Place one device and return its terminals, its gates and the height of its
+# gate pads. Fingers under 0.5 um get no vias on their contacts, because the
+# kit's via there overhangs the diffusion and crowds the gate contact (M1.b,
+# M1.d, M2.b).
 proc place {instance type w fingers length x diffusion_y side} {
-    global centre_shift gate_contact narrow
+    global narrow
     set per_finger [snap [expr {double($w) / $fingers}]]
     set vias [expr {$per_finger < $narrow ? 0 : 100}]
-    if {$side eq "bottom"} {
-        set def [magic::gencell_makecell sg13g2::$type w $per_finger l $length nf $fingers m 1 topc 0 botc 1 \
-            viasrc $vias viadrn $vias]
-        set origin_y [expr {$diffusion_y - $centre_shift}]
-        set gate_y [expr {$diffusion_y - $per_finger / 2.0 - $gate_contact}]
-    } else {
-        set def [magic::gencell_makecell sg13g2::$type w $per_finger l $length nf $fingers m 1 topc 1 botc 0 \
-            viasrc $vias viadrn $vias]
-        set origin_y [expr {$diffusion_y + $centre_shift}]
-        set gate_y [expr {$diffusion_y + $per_finger / 2.0 + $gate_contact}]
-    }
-    getcell $def child 0 0 parent [snap $x]um [snap $origin_y]um
-    identify $instance
-    set pitch [finger_pitch $length]
+    set topc [expr {$side eq "top"}]
+    set def [magic::gencell_makecell sg13g2::$type w $per_finger l $length nf $fingers m 1 \
+        topc $topc botc [expr {1 - $topc}] viasrc $vias viadrn $vias]
+    place_device $def $instance $x $diffusion_y $per_finger $length $fingers $side
     set terminals {}
     for {set k 0} {$k <= $fingers} {incr k} {
-        lappend terminals [expr {$x + ($k - $fingers / 2.0) * $pitch}]
+        lappend terminals [contact_x $instance $k]
     }
     set gates {}
     for {set k 0} {$k < $fingers} {incr k} {
-        lappend gates [expr {$x + ($k + 0.5 - $fingers / 2.0) * $pitch}]
+        lappend gates [gate_x $instance $k]
     }
-    return [list $terminals $gates $gate_y]
+    return [list $terminals $gates [pad_y $instance]]
 }
 
 # Draw an m2 stub from a device terminal or gate pad to an m3 track
@@ -159,12 +111,6 @@ proc stub_to {x from track_y {overhang 0}} {
         rect m2 [expr {$x - $stub / 2}] [expr {$track_y - $wire / 2}] [expr {$x + $stub / 2}] [expr {$from + $overhang}]
     }
     square via2 $x $track_y $via
-}
-
-# Record a via on a track segment, to draw the segment once all are known
-proc join_track {track_y net x {column {}}} {
-    global segments
-    lappend segments([list $track_y $net $column]) $x
 }
 
 array set segments {}
@@ -300,15 +246,14 @@ set width [expr {$x + 0.4}]
 puts "sw_array: drawing tracks and verticals"
 
 # Draw every track segment and keep a spot for its label
-array set label_spot {}
 foreach key [array names segments] {
     lassign $key track_y net column
     set xs [lsort -real $segments($key)]
     set x1 [expr {[lindex $xs 0] - $wire}]
     set x2 [expr {[lindex $xs end] + $wire}]
     rect m3 $x1 [expr {$track_y - $wire / 2}] $x2 [expr {$track_y + $wire / 2}]
-    if {![info exists label_spot($net)]} {
-        set label_spot($net) [list [expr {$x1 + 0.1}] $track_y m3]
+    if {![info exists label_at($net)]} {
+        set label_at($net) [list [expr {$x1 + 0.1}] $track_y m3]
     }
 }
 
@@ -329,9 +274,7 @@ foreach {rail diffusion contact} [list $rail_vss hvpsd hvpsc $rail_vs hvnsd hvns
     set x1 1.0
     set x2 [expr {$width - 1.0}]
     rect m1 $x1 $rail $x2 [expr {$rail + $rail_height}]
-    set tap_y [expr {$rail + ($rail == $rail_vss ? 0.22 : $rail_height - 0.22)}]
-    rect $diffusion $x1 [expr {$tap_y - 0.18}] $x2 [expr {$tap_y + 0.18}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$tap_y - 0.08}] [expr {$x2 - 0.1}] [expr {$tap_y + 0.08}]
+    tap $diffusion $contact $x1 $x2 [expr {$rail + ($rail == $rail_vss ? 0.22 : $rail_height - 0.22)}]
 }
 foreach drop_x [array names rail_drops] {
     set y [drop_y $rail_drops($drop_x)]
@@ -340,29 +283,13 @@ foreach drop_x [array names rail_drops] {
     square via2 $drop_x $y $via
     square via1 $drop_x $y $via
 }
-set label_spot(vss) [list 1.5 [expr {$rail_vss + $rail_height / 2}] m1]
-set label_spot(vs) [list 1.5 [expr {$rail_vs + $rail_height / 2}] m1]
+set label_at(vss) [list 1.5 [expr {$rail_vss + $rail_height / 2}] m1]
+set label_at(vs) [list 1.5 [expr {$rail_vs + $rail_height / 2}] m1]
 
 # Cover the PMOS row and the vs tap with one n-well
 rect nwell 0 [expr {$bottom_p - $nwell_surround}] $width [expr {$rail_vs + $rail_height + $nwell_surround}]
 
-# Label the ports in the order of the schematic
-set index 1
-foreach net $ports {
-    lassign $label_spot($net) label_x label_y layer
-    box values [snap $label_x]um [snap $label_y]um [snap $label_x]um [snap $label_y]um
-    label $net c $layer
-    select area label
-    port make $index
-    select clear
-    incr index
-}
-
-# Write the cell
-select top cell
-set bounds [box values]
-puts [format "sw_array: %.2f x %.2f um" [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
-writeall force
-gds write ../sw_array.gds
-puts "sw_array: wrote build/layout/sw_array.gds"
+# Label the ports and write the cell
+label_ports $ports label_at
+write_cell $cell
 quit -noprompt

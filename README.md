@@ -127,7 +127,7 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 ## Layout
 
-The OTA, the nine switches, both level shifters, the pad driver, the switch driver, the seven decode, interlock and sense gates and the clock-loss timer are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The buffer and the caps are still simulated from their schematics.
+The OTA, the nine switches, both level shifters, the pad driver, the switch driver, the seven decode, interlock and sense gates and the clock-loss timer are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). The procedures that the scripts share, such as painting on the 5 nm grid, placing a kit device by the centre of its diffusion, labelling the ports and writing the GDS, are kept in layout/draw.tcl, which every script sources first. Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The buffer and the caps are still simulated from their schematics.
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|

@@ -19,7 +19,7 @@ SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen saves layout pictures loop test check clean
+.PHONY: all netlists phasegen saves layout pictures loop flow test check clean
 all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
@@ -72,6 +72,10 @@ build/cells/phasegen.spice: build/phasegen/phasegen.json scripts/logic_spice.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/logic_spice.py $< $(CELL_SPICE) --top phasegen -o $@
 	@cat build/phasegen/stat.txt | grep -E 'cells|sg13g2_'
+
+# Place, route and time the phase generator with the stock OpenROAD flow
+flow: phasegen
+	sh scripts/phasegen_flow.sh
 
 # Run the loop at the typical corner
 loop: all

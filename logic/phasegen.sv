@@ -37,8 +37,9 @@ module phasegen (
   sg13g2_nand2_1 u_a_n     (.Y(a_n), .A(a_reset_n), .B(a));
 
   // b: latch open while clk is low, takes a; cleared until run
-  // b closes one inverter delay after a opens, and a's new value needs three
-  // gate delays to reach b's inputs, so b never follows a within one edge.
+  // b closes one inverter delay after a opens, and a new a, a_n or run needs
+  // two gate delays to reach b's gates, so b never follows a within one edge.
+  // This race is the tightest hold check of the phase generator flow.
   sg13g2_nand3_1 u_b_set   (.Y(b_set_n), .A(clk_n), .B(a), .C(run));
   sg13g2_nand2_1 u_b_reset (.Y(b_reset_n), .A(clk_n), .B(a_n));
   sg13g2_nand2_1 u_b       (.Y(b), .A(b_set_n), .B(b_n));

@@ -182,13 +182,44 @@ Each of the seven gates is one row of columns, an NMOS below and a PMOS above wi
 
 The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 
+## Phase generator flow
+
+The phase generator is placed, routed and timed with the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform ihp-sg13g2) by scripts/phasegen_flow.sh, which `make flow` and the bench phasegen_flow run. The flow reads the netlist of logic/synth.tcl, the 15 cells that the loop benches simulate, and every cell and net is marked dont_touch before the floorplan, so no repair step changes them. After routing, the script checks that the routed block holds exactly those cells with their nets, extracts the wiring with the kit's OpenRCX rules and times it with OpenSTA, one corner at a time. The block is 27.4 by 27.4 um with four rows, and its supply grid is Metal1 rails joined by Metal4 straps, because the platform's TopMetal grid does not fit a core this small. The whole run takes about 25 s on two threads.
+
+| Corner | Liberty | Extracted R and C |
+|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C | nominal + 11 % |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | nominal - 11 % |
+
+Every cell and net delay is derated by 5 %, early paths by 0.95 and late paths by 1.05. The 1 MHz clock is virtual, and the clk port is timed as data that rises at 0 and falls at 500 ns, because a clock propagated from the port would make every latch node a clock pin. Both inputs have 0.6 ns edges (20 to 80 %), as in the benches, and each output is loaded with 20 fF, the 8.4 fF input of a level shifter and about 70 um of route.
+
+Each latch is a pair of cross-coupled NAND gates, so the timing graph has loops. OpenSTA breaks each loop at an arc of its own choosing, gives that arc no delay and ignores set_disable_timing while choosing, and on this netlist it dropped the set and reset arcs of latch a. The timing netlist is therefore cut at wires, at the input of every gate that opens a latch and at one side of each cross-coupled pair. The load pin at a cut moves to a net of its own, and a stand-in cell of the same kind takes its place on the routed net and in the parasitics, so every net keeps its extracted load. Each corner is timed twice, with the pairs cut on one side and then on the other, so that every edge of every latch node is timed. The run fails if a loop is left or if any check in the table below is missing at a corner.
+
+| Check | Requirement | Slow | Fast |
+|---|---|---|---|
+| clk to a and b, setup | settled 33 ns before the next clock edge (3 ns for the level shifter, 30 ns for the switch ordering) | 466.28 ns | 466.67 ns |
+| rst_n asserted to a and b | within 50 ns, the 33 ns above included | 16.24 ns | 16.67 ns |
+| latch inputs, setup | settled before the gate that opens the latch rises | 499.17 ns | 499.63 ns |
+| latch inputs, hold | changed only after the gate that closes the latch falls | 0.0497 ns | 0.0198 ns |
+
+The output hold checks are met by about 500 ns. The path from rst_n into the first synchroniser latch is not timed, because it is asynchronous by design, and neither are paths through an open latch, against which the setup checks leave about 499 ns. The tightest check is the race at the gates of latch b on a rising edge: a_n (at u_b_reset) and run (at u_b_set) change two gate delays after the edge, while clk_n closes latch b one inverter delay after it.
+
+The figures come from `signoff sim signoff/laurel.toml phasegen_flow` on commit bc5190b:
+
+| Figure | Value | Limit |
+|---|---|---|
+| route_violations | 0 | 0 |
+| slack_slow_ns, worst setup or hold at the slow corner | 0.0497 ns | >= 0 |
+| slack_fast_ns, worst setup or hold at the fast corner | 0.0198 ns | >= 0 |
+
 ## Using it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice and the sign-off command `signoff`, which the project relies on for every verdict and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice, OpenROAD with ORFS under $FLOW_HOME (by default /opt/orfs/flow) and the sign-off command `signoff`, which the project relies on for every verdict and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make loop` | netlists the cells, synthesises the phase generator and runs the loop at x = 0.4 at the typical corner |
+| `make flow` | synthesises the phase generator, places, routes and times it with ORFS, and prints route_violations, slack_slow_ns and slack_fast_ns |
 | `make check` | the same build, the unit tests of the bench scripts, then `signoff run signoff/laurel.toml` over every corner; .ci/run calls it |
 | `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
 | `signoff sim signoff/crossings.toml BENCH --corner CORNER` | one block bench or the loop at a corner that crosses the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), which no row uses |

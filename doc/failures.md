@@ -111,3 +111,13 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Nets of the extracted timer that no bench saves.** Read into the device list of the switch network, the extracted clock-loss timer gave 23 nets that build/saves.spice does not name: the 11 nets between its twelve rhigh bars and the body net that Magic gives each bar. The save list is written from the schematics, which have none of them, so the device-voltage and rail figures of every loop bench would have stopped at the first with "no vector for node". scripts/figures.py now leaves out the nets that the save list does not name and prints how many, and a saved net without a vector still fails.
 
 **H stepped at the a to p edge.** The hold run (Runs outside CI) found Vout moving by up to 65 uV at ff_cold between the ends of sub-phases a and p, against 20 uV. H moved with it. When zp closes, O goes from M (near VR) to Vout, and it couples into H through the off SH and its wiring (0.78 fF extracted between O and H). The za edge reached H too, through 0.12 fF from the gate tracks of SZ, which sat beside the H side of SH. Both steps reverse at the i to a edge, so the loop's static figures do not carry them, but they were cut in three attempts. Moving the a and b tracks of every column a track apart, with the m4 verticals 1.1 um from the centre, gave 0.63 fF from O to H, but brought the H vertical close to the za track (-33, -67 and 0 uV at ff_cold) and moved Vout at x = 0.4 by 0.53 mV at tt through more coupling from zr and zrb onto M and P. SH then moved to the end of the array, where no other gate track is near H. The cut that stays keeps every column at its first pitch and sets only SH's verticals 1.1 um out, which gives 0.41 fF, 0 to 21 uV at ff_cold and a Vout error at x = 0.4 of 0.057 mV at tt. At ss_hot with x = 0.5 the difference is still 33 uV. There H moves by 15 uV, and Vout by another 18 uV against H once SP ties O to Vout. O then sits 470 uV below Vout, so the OTA sinks a current through SP, because its output is 0.75 V from the level it was autozeroed at, and the buffer's output moves with that load. The shift is the same in every sample and enters the sensitivity at about 0.002 %. The hold case stays open in the pending list with these figures.
+
+## Phase generator flow
+
+**Latch arcs timed with no delay.** An OpenSTA session on the synthesised phase generator warned of six combinational loops and cut them at arcs of its own choosing: both the set and the reset arc of latch a (u_a A and B to Y, u_a_n A to Y) and one arc of each other latch. Those arcs had a delay of 0 and no path went through them, so the fall of a at a rising edge was never timed, and set_disable_timing on other arcs did not move the cuts, because OpenSTA levelizes the graph without reading it. flow/timing.tcl now cuts the netlist at wires before timing, with a stand-in cell of the same kind at each cut so that every routed net keeps its load, and it stops if a loop is left.
+
+**Hold margin read from undriven pins.** With the netlist cut, the first hold run at the fast corner gave 1.9 ps at u_b_reset (nominal RC, 25 fF on the outputs). Each cut pin was left undriven, OpenSTA gave it a slew of 0, and the early slew at the gate's output came from that arc, so the next gate looked faster than it is. The arcs from the cut pins are now disabled, and the same run gives 19.6 ps.
+
+**Stock power grid too wide for the block.** The platform's grid stopped the floorplan with PDN-0185, because its TopMetal1 straps need 53.6 um and the 15-cell core is 18.7 um wide. flow/pdn.tcl joins the Metal1 rows with Metal4 straps instead.
+
+**Rails skipped on dont_touch cells.** Marking the cells dont_touch before the floorplan made global_connect skip them (ODB-0383), and marking the supply nets as well stopped the grid with ODB-0376. The signal nets are now marked first, the rails are connected, and only then are the cells marked.

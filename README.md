@@ -183,6 +183,10 @@ Each of the seven gates is one row of columns, an NMOS below and a PMOS above wi
 
 The pictures are made from the GDS by layout/picture.py (`make pictures`). The GDS itself is built and never committed.
 
+## Phase generator testbench
+
+logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The bench does not yet drive the loop model, which is not built, so the check that Vout settles to (1 + x)·vs/2 stands in signoff/pending. `signoff sim signoff/laurel.toml phasegen_tb` on commit 1d6b518 gave 118 checks, no failure and no unknown output. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
+
 ## Phase generator flow
 
 The phase generator is placed, routed and timed with the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform ihp-sg13g2) by scripts/phasegen_flow.sh, which `make flow` and the bench phasegen_flow run. The flow reads the netlist of logic/synth.tcl, the 15 cells that the loop benches simulate, and every cell and net is marked dont_touch before the floorplan, so no repair step changes them. After routing, the script checks that the routed block holds exactly those cells with their nets, extracts the wiring with the kit's OpenRCX rules and times it with OpenSTA, one corner at a time. The block is 27.4 by 27.4 um with four rows, and its supply grid is Metal1 rails joined by Metal4 straps, because the platform's TopMetal grid does not fit a core this small. The whole run takes about 25 s on two threads.

@@ -121,3 +121,5 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Stock power grid too wide for the block.** The platform's grid stopped the floorplan with PDN-0185, because its TopMetal1 straps need 53.6 um and the 15-cell core is 18.7 um wide. flow/pdn.tcl joins the Metal1 rows with Metal4 straps instead.
 
 **Rails skipped on dont_touch cells.** Marking the cells dont_touch before the floorplan made global_connect skip them (ODB-0383), and marking the supply nets as well stopped the grid with ODB-0376. The signal nets are now marked first, the rails are connected, and only then are the cells marked.
+
+**Testbench hung on the planted latch fault.** With the B latch clocked by clk, both latches of the phase generator are open while clk is high, and in zero-delay Icarus the count oscillates without time passing. The bench first watched only a and b, and even after it called $finish vvp kept running, because $finish waits for the time step to end. The guard now watches every latch node, counts changes within one time step, and forces the latch nodes before it stops the run, so the fault ends in about a second with failures = 1. The same patch later failed to apply in a CI run, because a comment in its context lines had been corrected, so it was rebuilt against the present source.

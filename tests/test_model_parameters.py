@@ -66,9 +66,9 @@ def bent_error(levels, low, high, offset=-20e-6):
 def test_range_ends_where_the_error_leaves_its_band(low, high):
     levels = np.arange(0.066, 3.235, 0.005)
     found_low, found_high = parameters.output_range(levels, bent_error(levels, low, high), VS / 2)
-    # 1 mV at 0.1 V/V lies 10 mV beyond each knee
-    assert found_low == pytest.approx(low - 0.01, abs=0.006)
-    assert found_high == pytest.approx(high + 0.01, abs=0.006)
+    # 10 mV at 0.1 V/V lies 0.1 V beyond each knee
+    assert found_low == pytest.approx(low - 0.1, abs=0.006)
+    assert found_high == pytest.approx(high + 0.1, abs=0.006)
 
 
 def test_range_takes_the_sweep_ends_when_the_error_stays_flat():
@@ -79,7 +79,7 @@ def test_range_takes_the_sweep_ends_when_the_error_stays_flat():
 def test_range_fails_without_a_flat_middle():
     levels = np.arange(0.1, 3.2, 0.01)
     with pytest.raises(BenchError):
-        parameters.output_range(levels, 0.01 * np.sin(40 * levels), VS / 2)
+        parameters.output_range(levels, 0.1 * np.sin(40 * levels), VS / 2)
 
 
 def test_range_fails_when_the_sweep_misses_the_middle():
@@ -165,17 +165,21 @@ def block_folder(folder, gm_text="84.5"):
 
 def test_parameters_from_block_runs(tmp_path):
     block_folder(tmp_path)
-    values, (grid, errors) = parameters.model_parameters(str(tmp_path), ROOT, VS)
+    values, tables = parameters.model_parameters(str(tmp_path), ROOT, VS)
     assert values["ota_gm_s"] == pytest.approx(84.5e-6)
     assert values["timer_delay_s"] == pytest.approx(5.6e-6)
     assert values["cap_o_f"] == pytest.approx(48.4e-15 + 28.6e-15)
     assert values["cap_h_f"] > values["cap_m_f"] > values["cap_c_f"] > values["cap_p_f"] > 0
-    assert values["buffer_offset_v"] == pytest.approx(-0.2e-3, abs=1e-9)
-    assert values["buffer_low_v"] == pytest.approx(0.05, abs=0.006)
-    assert values["buffer_high_v"] == pytest.approx(3.25, abs=0.006)
-    assert values["ota_low_v"] < values["ota_high_v"]
+    assert values["ota_low_v"] == pytest.approx(0.2, abs=0.006)
+    assert values["ota_high_v"] == pytest.approx(3.1, abs=0.006)
+    grid, errors = tables["ota_error"]
     assert len(grid) == parameters.GRID_POINTS and np.allclose(np.diff(grid), np.diff(grid)[0])
-    assert np.all(np.abs(errors - errors[len(errors) // 2]) <= 1e-3 + 1e-12)
+    assert np.all(np.abs(errors - errors[len(errors) // 2]) <= parameters.RANGE_ERROR + 1e-12)
+
+    # the buffer clips 10 mV inside each rail of its table
+    inputs, outputs = tables["buffer_output"]
+    assert inputs[0] == pytest.approx(0.04, abs=0.006) and inputs[-1] == pytest.approx(3.26, abs=0.006)
+    assert np.interp(VS / 2, inputs, outputs) == pytest.approx(VS / 2 - 0.2e-3, abs=1e-9)
 
 
 @pytest.mark.parametrize("missing", ["model_ota.log", "model_buffer.log", "clock_timer_act.log", "cells.spice",
@@ -219,18 +223,19 @@ def model_values(slope):
               "stray_a_f": 1.5e-12, "stray_b_f": 1.5e-12, "cap_n_f": 8.2e-12, "cap_c_f": 4e-12,
               "cap_p_f": 0.13e-12, "cap_m_f": 10e-12, "cap_h_f": 18.6e-12, "cap_o_f": 77e-15,
               "cap_vr_f": 19.5e-12, "cap_load_f": 20e-12, "ota_gm_s": 84e-6, "ota_source_a": 5.4e-6,
-              "ota_sink_a": 5.8e-6, "ota_low_v": 0.2, "ota_high_v": 3.1, "buffer_offset_v": -0.2e-3,
+              "ota_sink_a": 5.8e-6, "ota_low_v": 0.2, "ota_high_v": 3.1,
               "buffer_tau_s": 27e-9, "buffer_rise_v_per_s": 11e6, "buffer_fall_v_per_s": 8e6,
-              "buffer_low_v": 0.01, "buffer_high_v": 3.29, "timer_delay_s": 5.6e-6}
-    return values, (levels, 1e-3 + slope * (levels - VS / 2))
+              "timer_delay_s": 5.6e-6}
+    inputs = np.linspace(0.01, 3.29, parameters.GRID_POINTS)
+    return values, {"ota_error": (levels, 1e-3 + slope * (levels - VS / 2)), "buffer_output": (inputs, inputs - 0.2e-3)}
 
 
-def static_point(tmp_path, values, table, x):
+def static_point(tmp_path, values, tables, x):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("iverilog and vvp are needed for the model tests")
     program = bench.compile_model(str(tmp_path))
     path = str(tmp_path / "model_parameters.txt")
-    parameters.write_parameters(path, values, table)
+    parameters.write_parameters(path, values, tables)
     return bench.static_output(bench.run_model(program, str(tmp_path), path, test="static", x=x,
                                                samples=bench.STATIC_SAMPLES))
 

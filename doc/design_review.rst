@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - Outputs that stop at 0.75 to 0.8 of vs leave the charges unbalanced at x = 0.8, and the mass snaps in.
      - serious
      - O, H and Vout span 0.1 to 0.9 of vs at every corner, and the model clips at the measured ranges.
-     - the stiction runs on transistors at x = -0.8 and 0.8 at every corner (Runs outside CI, Both ends of the stretch range); rows no_stiction and inl_wide (model, not built yet)
+     - the stiction runs on transistors at x = -0.8 and 0.8 at every corner (Runs outside CI, Both ends of the stretch range); rows no_stiction and inl_wide (model bench)
    * - R5
      - Phase gaps made of kit delay cells cost 7.7 s of CPU per us, so CI would take over an hour.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - A clock stopped in c or i, or vdd_logic lost while the shifters hold c or i, leaves the pads at vs and vss with N floating, and the mass snaps in.
      - serious
      - A timer (rhigh onto cap_cmim, restarted while A is high) forces sub-phase a once s has lasted about 5 us.
-     - the freeze runs at ss_hot and ff_cold (Runs outside CI, Clock loss and logic-rail loss), with one case at ff_cold where ngspice stops, listed; the model case (not built yet, listed)
+     - the freeze runs at ss_hot and ff_cold (Runs outside CI, Clock loss and logic-rail loss), with one case at ff_cold where ngspice stops, listed; figure freeze_stuck of the model bench at every corner, the clock stopped in c and in i
    * - T3
      - A decode of the divider and the clock level passes through a wrong sub-phase at the edge where both change, which can pulse za while zp is on.
      - serious

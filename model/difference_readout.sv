@@ -11,7 +11,7 @@ module difference_readout (
   parameter real VS = 3.3;
   parameter real SENSOR_C0 = 1e-12;
 
-  // vs/2 across each gap at all times
+  // hold vs/2 across each gap
   always @(x) begin
     charge_a = SENSOR_C0 / (1.0 - x) * VS / 2.0;
     charge_b = SENSOR_C0 / (1.0 + x) * VS / 2.0;

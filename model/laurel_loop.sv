@@ -1,4 +1,4 @@
-// Laurel-Balance sampled loop, real-number model
+// Laurel-Balance loop model
 
 `timescale 1ns / 1ps
 
@@ -17,7 +17,7 @@ module laurel_loop (
   localparam real DT = STEP_NS * 1e-9;
   localparam int TABLE_SIZE = 1000;
 
-  // parameters, from the file that model/parameters.py writes
+  // parameters from model/parameters.py
   real vs, vr_dc, vr_resistance;
   real sensor_c0, stray_a, stray_b, cap_n, cap_c, cap_p, cap_m, cap_h, cap_o, cap_vr, cap_load;
   real ota_gm, ota_source, ota_sink, ota_low, ota_high;
@@ -144,7 +144,7 @@ module laurel_loop (
 
   // switches of each sub-phase (A B = 10 a, 11 p, 01 c, 00 i)
   // bits of {z, zc, zr, za, zp, s, si}: break order za, zp, si, zr, zc, s, z and make
-  // order z, then zc with zr, za, zp, s, si, as in the interlock which
+  // order z, then zc with zr, za, zp, s, si, as in the interlock table
   localparam logic [20:0] BREAK_ORDER = {3'd6, 3'd1, 3'd5, 3'd4, 3'd0, 3'd2, 3'd3};
   localparam logic [41:0] MAKE_ORDER = {7'b0000001, 7'b0000010, 7'b0000100, 7'b0001000, 7'b0110000, 7'b1000000};
 
@@ -212,7 +212,7 @@ module laurel_loop (
     logic [6:0] on, target;
     real current;
 
-    // sub-phase, with the timer's override
+    // decode the sub-phase with the timer's override
     timer = a ? 0.0 : timer + DT;
     force_a = !a && timer >= timer_delay;
     phase = {a | force_a, b & !force_a};
@@ -236,11 +236,11 @@ module laurel_loop (
     end
     {z, zc, zr, za, zp, s, si} = on;
 
-    // sensor
+    // update the gaps
     c1 = sensor_c0 / (1.0 - x);
     c2 = sensor_c0 / (1.0 + x);
 
-    // pads, N and P
+    // drive or float the pads, N and P
     if (z && !z_was) join_pads();
     if (zc && !zc_was) join_n_p();
     if (z) begin
@@ -261,12 +261,12 @@ module laurel_loop (
     charge_n = (c1 + c2 + cap_n + cap_c) * vn - cap_c * vp - c1 * va - c2 * vb;
     charge_p = (cap_c + cap_p) * vp - cap_c * vn;
 
-    // O joins M, vout or H, sharing its charge
+    // share the charge of O as it joins M, vout or H
     if (za && !za_was) vm = (cap_m * vm + cap_o * vo) / (cap_m + cap_o);
     if (zp && !zp_was) vout = (cap_load * vout + cap_o * vo) / (cap_load + cap_o);
     if (si && !si_was) vh = (cap_h * vh + cap_o * vo) / (cap_h + cap_o);
 
-    // OTA onto C3 (autozero), C4 (integration) or O alone; SP holds O on vout
+    // integrate the OTA current onto C3, C4 or O alone, or hold O on vout through SP
     if (za) begin
       current = ota_current(vp, vm, vm);
       vm = clip(vm + current * DT / (cap_m + cap_o), ota_low, ota_high);
@@ -282,15 +282,15 @@ module laurel_loop (
       vo = clip(vo + current * DT / cap_o, ota_low, ota_high);
     end
 
-    // buffer, a first-order follower of its transfer, with its slew
+    // follow H through the buffer's transfer, time constant and slew
     vout = vout + clip((lookup(BUFFER_OUTPUT, vh) - vout) * clip(DT / buffer_tau, 0.0, 1.0),
                        -buffer_fall * DT, buffer_rise * DT);
 
-    // VR returns to its divider
+    // relax VR towards its divider
     vr = vr + (vr_dc - vr) * DT / (vr_resistance * (cap_vr + (zr ? cap_p + cap_c : 0.0)));
     if (zr) vp = vr;
 
-    // gap charges
+    // report the gap charges
     charge_a = c1 * (va - vn);
     charge_b = c2 * (vn - vb);
 

@@ -22,7 +22,7 @@ module model_tb;
   sensor_mechanics mass (.acceleration(acceleration), .charge_a(mass_charge_a), .charge_b(mass_charge_b),
                          .x(x_mass), .at_stop(at_stop));
 
-  // displacement and gap charges of the case
+  // route displacement and gap charges for the case
   always @* begin
     x_loop = mechanics ? x_mass : x_fixed;
     mass_charge_a = difference_readout_on ? difference_charge_a : loop_charge_a;
@@ -94,7 +94,7 @@ module model_tb;
     difference_readout_on = readout == "difference";
     stop_in_c = stop_in == "c";
 
-    // Vout at the end of every sub-phase i, just before the edge into a
+    // print Vout at the end of every sub-phase i, just before the edge into a
     if (test == "static") begin
       for (int sample = 1; sample <= samples; sample++) begin
         #(4 * HALF_PERIOD_NS);
@@ -102,13 +102,13 @@ module model_tb;
       end
     end
 
-    // from rest at x = 0
+    // start from rest at x = 0
     else if (test == "stiction") begin
       mechanics = 1;
       release_from_wide(0.0);
     end
 
-    // from rest at x_start with the loop settled, then the clock stopped
+    // start from rest at x_start, settle the loop, then stop the clock
     // The mass is placed before the model's first step, which presets H for it.
     else if (test == "freeze") begin
       #1;

@@ -35,14 +35,14 @@ module sensor_mechanics (
     at_stop = 0;
     #(STEP_NS / 4.0);
     forever begin
-      // each gap pulls its electrode's way with Q^2 / (2 eps0 S)
+      // pull each gap's way with Q^2 / (2 eps0 S)
       pull = (charge_a * charge_a - charge_b * charge_b) / (2.0 * EPSILON_0 * AREA);
 
-      // semi-implicit Euler
+      // step velocity, then position
       velocity = velocity + DT * (acceleration + (pull - DAMPING * velocity - SPRING * position) / MASS);
       position = position + DT * velocity;
 
-      // inelastic stop inside each gap
+      // hold the mass at a stop, inelastically
       at_stop = 0;
       if (position >= STOP * GAP) begin
         position = STOP * GAP;

@@ -104,11 +104,53 @@ With x = 0 the offset was 0.741, 0.747 and 0.690 mV at -40, 27 and 125 C. The la
 | reset_field, pad to Vout with rst_n low | <= 0.05 V | 0 V | 0 V | 1e-06 V | 0 V |
 | ota_output_error, OTA output error | <= 0.15 mV | 0.037 mV | 0.024 mV | 0.022 mV | 0.083 mV |
 
+## Model
+
+The real-number model in model/ runs the sampled loop in Icarus Verilog with a fixed step of 5 ns. It takes A and B as the phase generator drives them, decodes the sub-phase with the clock-loss timer's override, and opens and closes the switches one interlock stage a step in the order of the edge table. Each step then does the following:
+
+- The sensor's gaps are C0/(1 - x) and C0/(1 + x). While z, zc or zr is on, the pads, N and P follow Vout and VR. Once they open, N and P keep their charges and are solved from them with the pads at vs and vss, so N moves by the charge imbalance and P by the step of N through Cc.
+- When z closes, the pads join Vout and share their charge with it while N and P still float, and when zc and zr close, N joins Vout and P joins VR, which share charge through Cc. VR then returns to its divider through the resistance behind it, and while zr is on, N moving with Vout pulls VR through Cc.
+- The OTA's output current is its transconductance times the input difference plus the input-referred error at the present output voltage, limited by a tanh to the current that it sources and sinks, and zero beyond its output range. With za on it charges C3 and O, with si on C4 and O, and with neither on O alone. When za, zp or si closes, O shares its charge with M, Vout or H.
+- The buffer follows its own DC transfer from H with a first-order time constant and its slew rates, and its table ends at its range, where Vout is clipped.
+
+The mechanics are m·x'' + b·x' + k·x = m·a + F with ωn = 4430 rad/s, Q = 0.707, k = 1.0 N/m, g0 = 5 um and S = 5.65e-7 m², stepped every 20 ns. F is (Qa² - Qb²)/(2·ε0·S), where Qa and Qb are the charges on the two gaps, so each gap pulls the mass towards its own electrode. The mass stops inelastically at |x| = 0.98 of the gap, which keeps the gap capacitance finite. A stop at 0.95 was tried first, and with it even the floating N of a stopped clock did not hold the mass (Design failures, Model). The charge-difference readout keeps vs/2 across each gap at all times.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| OTA gm | 84.5 uS | 90.6 uS | 67.8 uS | 98.3 uS | benches/model_ota.spice, AC at 1 Hz with the output held |
+| OTA current limit, source / sink | 5.44 / 5.81 uA | 5.52 / 6.11 uA | 4.95 / 5.31 uA | 5.99 / 6.38 uA | the same, output current with the input swept over ±0.5 V |
+| OTA input error against output (offset at mid supply) | -18.5 uV | -15.2 uV | -16.2 uV | -25.4 uV | the same, the input for zero current with the output swept, as a table |
+| OTA output range | 0.081 to 3.166 V | 0.070 to 2.885 V | 0.100 to 2.830 V | 0.072 to 3.487 V | where that error is 10 mV from its value at mid supply |
+| OTA output capacitance | 48.4 fF | 49.0 fF | 48.9 fF | 48.0 fF | the same, at 10 MHz, plus 18.6 fF of the switch array and 10 fF of route on O |
+| VR resistance and capacitance | 156 kOhm, 3.34 pF | 227 kOhm, 3.64 pF | 155 kOhm, 3.65 pF | 137 kOhm, 3.04 pF | the same, a test current into VR, plus C_VR of the caps cell |
+| buffer time constant | 27.6 ns | 24.4 ns | 48.3 ns | 22.6 ns | benches/model_buffer.spice, a 10 mV step into 20 pF |
+| buffer slew, rise / fall | 11.0 / 8.3 V/us | 8.0 / 6.9 V/us | 7.7 / 6.8 V/us | 14.3 / 10.0 V/us | the same, 0.5 to 0.8 and 0.8 to 0.2 of vs |
+| buffer transfer | offset -0.21 mV | -0.10 mV | -1.90 mV | -0.12 mV | the same, a DC sweep over the supply, as a table |
+| clock-loss timer | 5.60 us | 8.99 us | 6.42 us | 4.26 us | benches/clock_timer_act.spice |
+
+C3, C4, Cc, C_att and C_VR are read from the caps cell of the corner's netlist, the wire loads from spice/laurel.spice, and the cshunt of 30 fF from benches/fixture.spice. The sensor, its strays and the 20 pF load are those of the bench, and P carries the 100 fF estimate of the noise figures. The model has no charge injection, because every switch carries half-size dummies.
+
+The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The table comes from the runs of each corner on commit 6ea3a44. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
+
+| Figure | Row, limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| vm_error_mv, model minus transistors at x = 0.4 | model_agreement, ±3 mV | -0.367 mV | -0.224 mV | 0.498 mV | -0.523 mV |
+| vm_model_mv, Vout - 1.4·vs/2 of the model | none | -0.309 mV | -0.215 mV | -0.278 mV | -0.296 mV |
+| vm_transistor_mv, the same on transistors | none | 0.057 mV | 0.009 mV | -0.777 mV | 0.227 mV |
+| inl_wide_pct, INL over x = ±0.8 in steps of 0.1 | inl_wide (stretch), < 0.05 % | 0.0066 % | 0.0036 % | 0.078 %, missed | 0.010 % |
+| gain_error_wide_pct | none | -0.041 % | -0.031 % | -0.061 % | -0.038 % |
+| balanced_stuck (peak x) | no_stiction, 0 | 0 (0.816) | 0 (0.816) | 0 (0.816) | 0 (0.816) |
+| difference_stuck (peak x) | difference_sticks, 1 | 1 (0.98) | 1 (0.98) | 1 (0.98) | 1 (0.98) |
+| freeze_stuck, clock stopped in c or in i | the run fails unless 0 | 0 | 0 | 0 | 0 |
+| freeze_untimed_stuck, the same with no timer | none | 1 | 1 | 1 | 1 |
+
+At ss_hot the wide INL misses the stretch row, because the OTA's input error reaches -0.74 mV at 2.7 V (0.9 of vs) against -16 uV at mid supply, and Vout at x = 0.8 ends 2.0 mV low. The stiction run on transistors shows the same end (Runs outside CI, Both ends of the stretch range: 0.8990 of vs at x = 0.8). With the clock stopped and no timer, N floats with the pads at vs and vss and the mass stays at the stop once the acceleration is gone, which is case T2 of the design review. The timer forces sub-phase a, the gaps lose their charge, and the mass returns. The bench takes about 150 s at each corner, about 80 s of it the loop on transistors.
+
 ## Simulation rate and CI time
 
 The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
 
-The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin.
+The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin. The model bench, added since, takes about 150 s of CPU at each corner (Model), about 10 minutes over the four corners, which brings the estimate on 2 cores to about 111 minutes.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 

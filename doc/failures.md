@@ -111,3 +111,15 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Nets of the extracted timer that no bench saves.** Read into the device list of the switch network, the extracted clock-loss timer gave 23 nets that build/saves.spice does not name: the 11 nets between its twelve rhigh bars and the body net that Magic gives each bar. The save list is written from the schematics, which have none of them, so the device-voltage and rail figures of every loop bench would have stopped at the first with "no vector for node". scripts/figures.py now leaves out the nets that the save list does not name and prints how many, and a saved net without a vector still fails.
 
 **H stepped at the a to p edge.** The hold run (Runs outside CI) found Vout moving by up to 65 uV at ff_cold between the ends of sub-phases a and p, against 20 uV. H moved with it. When zp closes, O goes from M (near VR) to Vout, and it couples into H through the off SH and its wiring (0.78 fF extracted between O and H). The za edge reached H too, through 0.12 fF from the gate tracks of SZ, which sat beside the H side of SH. Both steps reverse at the i to a edge, so the loop's static figures do not carry them, but they were cut in three attempts. Moving the a and b tracks of every column a track apart, with the m4 verticals 1.1 um from the centre, gave 0.63 fF from O to H, but brought the H vertical close to the za track (-33, -67 and 0 uV at ff_cold) and moved Vout at x = 0.4 by 0.53 mV at tt through more coupling from zr and zrb onto M and P. SH then moved to the end of the array, where no other gate track is near H. The cut that stays keeps every column at its first pitch and sets only SH's verticals 1.1 um out, which gives 0.41 fF, 0 to 21 uV at ff_cold and a Vout error at x = 0.4 of 0.057 mV at tt. At ss_hot with x = 0.5 the difference is still 33 uV. There H moves by 15 uV, and Vout by another 18 uV against H once SP ties O to Vout. O then sits 470 uV below Vout, so the OTA sinks a current through SP, because its output is 0.75 V from the level it was autozeroed at, and the buffer's output moves with that load. The shift is the same in every sample and enters the sensitivity at about 0.002 %. The hold case stays open in the pending list with these figures.
+
+## Model
+
+**VR held still while N moved.** With trial parameters the first model read Vout 14.6 mV high at x = 0.4 and 1 % of gain error. When z closes, the stray charge of the pads pulls Vout down by about 57 mV, and the buffer brings it back while zc and zr are on. The model had VR follow only its divider, so the step that N takes back up with Vout never reached VR through Cc, and each autozero saw VR about 8 mV low against the VR that P sampled at the end of p. VR now moves by Cc/(C_VR + Cc + C_P) of every step of N while zc and zr are both on, and the error at x = 0.4 fell to -0.3 mV.
+
+**Buffer range read from its offset.** The first run at ss_hot gave the model 102 mV low at x = 0.4 and 14 % of wide INL. The buffer's range was taken as the span where its output stays within 1 mV of the input plus its offset at mid supply, but at ss_hot that offset moves from -3.8 to -0.4 mV over the input range, so the range came out as 1.16 to 2.00 V and the model clipped Vout at 2.0 V. The loop takes the buffer's offset out, so the model now follows the buffer's whole DC transfer as a table and ends it where the output is 10 mV from the input plus its mid-supply offset, the same bound as the OTA's range. The range is then the whole supply at every corner.
+
+**Stop too far from the electrode for the stopped clock.** With the stop at 0.95 of the gap, the freeze run with no clock-loss timer held the mass at the stop while the acceleration lasted, but let it go once the acceleration was removed. There the charges that the floating N leaves on the two gaps pull with a little less force than the spring, by a hand estimate 4.6 uN against 4.75 uN. The stop now sits at 0.98 of the gap, where the same charges hold the mass, so the run shows the sticking that the timer prevents (design review, case T2). The balanced loop never reaches either stop.
+
+**Tail slip followed by the model.** The first circuit fault for the model rows halved the OTA's tail current. At tt gm fell from 84 to 53 uS and Vout at x = 0.4 moved by -2.1 mV on transistors, and the model, whose parameters come from the faulted OTA, moved by -1.4 mV, leaving 0.33 mV between them. With a tenth of the tail current gm fell to 17 uS at tt and 12 uS at ss_hot, which puts the autozero's time constant on C3 (0.6 and 0.8 us) above the length of sub-phase a. The loop then moved by -23 mV at tt and -32 mV at ss_hot, and the model missed 2.0 and 5.1 mV of it. These runs used a copy of the extracted netlist with the tail width edited. The fault kept is the tenth, as a slipped decimal point in the tail width, and model_agreement catches it at ss_hot.
+
+**Wide INL at ss_hot (open, stretch row).** The model gives 0.078 % of INL over x = ±0.8 at ss_hot against the 0.05 % of the stretch row inl_wide. The OTA's input error is -16 uV at mid supply and -0.74 mV at 2.7 V (0.9 of vs), where its gain falls at vs = 3.0 V and 125 C, so Vout at x = 0.8 ends 2.0 mV low. The stiction run on transistors shows the same end (0.8990 of vs at x = 0.8). The other corners are at most 0.010 %.

@@ -150,7 +150,7 @@ At ss_hot the wide INL misses the stretch row, because the OTA's input error rea
 
 The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
 
-The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin. The model bench, added since, takes about 150 s of CPU at each corner (Model), about 10 minutes over the four corners, which brings the estimate on 2 cores to about 111 minutes.
+The clean-clone run of `.ci/run` above took 29.4 minutes on 8 cores and used 211 minutes of CPU. On 2 cores the same work takes about 106 minutes, from that CPU time, which is inside the 120 minutes allowed but leaves little margin. The model bench, added since, takes about 150 s of CPU at each corner (Model), about 10 minutes over the four corners, and its fault (tests/faults/ota_tail_slip.patch) runs it once more on the faulted copy. Together they bring the estimate on 2 cores to about 116 minutes, close to the 120 minutes allowed.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 

@@ -123,3 +123,15 @@ So the analog path and the phase generator converge and the ordering stages do n
 **Rails skipped on dont_touch cells.** Marking the cells dont_touch before the floorplan made global_connect skip them (ODB-0383), and marking the supply nets as well stopped the grid with ODB-0376. The signal nets are now marked first, the rails are connected, and only then are the cells marked.
 
 **Testbench hung on the planted latch fault.** With the B latch clocked by clk, both latches of the phase generator are open while clk is high, and in zero-delay Icarus the count oscillates without time passing. The bench first watched only a and b, and even after it called $finish vvp kept running, because $finish waits for the time step to end. The guard now watches every latch node, counts changes within one time step, and forces the latch nodes before it stops the run, so the fault ends in about a second with failures = 1. The same patch later failed to apply in a CI run, because a comment in its context lines had been corrected, so it was rebuilt against the present source.
+
+## Model
+
+**VR held still while N moved.** With trial parameters the first model read Vout 14.6 mV high at x = 0.4 and 1 % of gain error. When z closes, the stray charge of the pads pulls Vout down by about 57 mV, and the buffer brings it back while zc and zr are on. The model had VR follow only its divider, so the step that N takes back up with Vout never reached VR through Cc, and each autozero saw VR about 8 mV low against the VR that P sampled at the end of p. VR now moves by Cc/(C_VR + Cc + C_P) of every step of N while zc and zr are both on, and the error at x = 0.4 fell to -0.3 mV.
+
+**Buffer range read from its offset.** The first run at ss_hot gave the model 102 mV low at x = 0.4 and 14 % of wide INL. The buffer's range was taken as the span where its output stays within 1 mV of the input plus its offset at mid supply, but at ss_hot that offset moves from -3.8 to -0.4 mV over the input range, so the range came out as 1.16 to 2.00 V and the model clipped Vout at 2.0 V. The loop takes the buffer's offset out, so the model now follows the buffer's whole DC transfer as a table and ends it where the output is 10 mV from the input plus its mid-supply offset, the same bound as the OTA's range. The range is then the whole supply at every corner.
+
+**Stop too far from the electrode for the stopped clock.** With the stop at 0.95 of the gap, the freeze run with no clock-loss timer held the mass at the stop while the acceleration lasted, but let it go once the acceleration was removed. There the charges that the floating N leaves on the two gaps pull with a little less force than the spring, by a hand estimate 4.6 uN against 4.75 uN. The stop now sits at 0.98 of the gap, where the same charges hold the mass, so the run shows the sticking that the timer prevents (design review, case T2). The balanced loop never reaches either stop.
+
+**Tail slip followed by the model.** The first circuit fault for the model rows halved the OTA's tail current. At tt gm fell from 84 to 53 uS and Vout at x = 0.4 moved by -2.1 mV on transistors, and the model, whose parameters come from the faulted OTA, moved by -1.4 mV, leaving 0.33 mV between them. With a tenth of the tail current gm fell to 17 uS at tt and 12 uS at ss_hot, which puts the autozero's time constant on C3 (0.6 and 0.8 us) above the length of sub-phase a. The loop then moved by -23 mV at tt and -32 mV at ss_hot, and the model missed 2.0 and 5.1 mV of it. These runs used a copy of the extracted netlist with the tail width edited. The fault kept is the tenth, as a slipped decimal point in the tail width of the schematic and the layout. In `signoff run signoff/laurel.toml --only faults` on commit 9f14aa1 the faulted loop read -22.9, -17.2, -32.6 and -16.3 mV at tt, ss_cold, ss_hot and ff_cold, the model -20.9, -14.6, -27.5 and -16.3 mV, and model_agreement failed at ss_hot with 5.08 mV. The same run then started the whole specification on a clean copy and was stopped there. The clean figures of model_agreement are those of the runs in the README (Model).
+
+**Wide INL at ss_hot (open, stretch row).** The model gives 0.078 % of INL over x = ±0.8 at ss_hot against the 0.05 % of the stretch row inl_wide. The OTA's input error is -16 uV at mid supply and -0.74 mV at 2.7 V (0.9 of vs), where its gain falls at vs = 3.0 V and 125 C, so Vout at x = 0.8 ends 2.0 mV low. The stiction run on transistors shows the same end (0.8990 of vs at x = 0.8). The other corners are at most 0.010 %.

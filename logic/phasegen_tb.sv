@@ -7,6 +7,12 @@ module phasegen_tb;
   localparam real HALF_PERIOD = 500.0;
   localparam real SETTLE = 2.0;
 
+  // Each step of x gets 0.1 ms, the settling bound. The model in the right order
+  // ends within 0.7 mV of (1 + x) vs/2 at x = -0.8 to 0.8, and with the sub-phases
+  // taken as c, p, a, i it ends 6 to 7 mV off, so Vout is held to 1 mV.
+  localparam real LOOP_SETTLE = 100_000.0;
+  localparam real VOUT_BOUND = 1e-3;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic clock_on = 1'b0;
@@ -18,7 +24,11 @@ module phasegen_tb;
   string phases[4] = '{"a", "p", "c", "i"};
   logic [1:0] codes[4] = '{2'b10, 2'b11, 2'b01, 2'b00};
 
+  real x = 0.0;
+  real vout, charge_a, charge_b;
+
   phasegen dut (.clk(clk), .rst_n(rst_n), .a(a), .b(b));
+  laurel_loop loop (.a(a), .b(b), .x(x), .vout(vout), .charge_a(charge_a), .charge_b(charge_b));
 
   // Print the figures and stop
   task automatic finish_run();
@@ -40,7 +50,7 @@ module phasegen_tb;
     changes++;
     if (changes > 100) begin
       failures++;
-      $display("FAIL at %0t ns: the latches changed %0d times with no time passing", $time, changes);
+      $display("FAIL at %0t: the latches changed %0d times with no time passing", $time, changes);
 
       // Hold the latch nodes, because $finish waits for the time step to end
       force dut.a = 1'b0;
@@ -71,7 +81,7 @@ module phasegen_tb;
     checks++;
     if (a !== want_a || b !== want_b) begin
       failures++;
-      $display("FAIL %s at %0t ns: sub-phase %s, expected %s", where, $time,
+      $display("FAIL %s at %0t: sub-phase %s, expected %s", where, $time,
                phase_name(a, b), phase_name(want_a, want_b));
     end
   endtask
@@ -103,7 +113,7 @@ module phasegen_tb;
       waited++;
       if (waited > 8) begin
         failures++;
-        $display("FAIL at %0t ns: sub-phase %s not reached in 8 edges", $time, phase_name(want_a, want_b));
+        $display("FAIL at %0t: sub-phase %s not reached in 8 edges", $time, phase_name(want_a, want_b));
         finish_run();
       end
     end
@@ -160,7 +170,27 @@ module phasegen_tb;
     #(HALF_PERIOD / 3);
   endtask
 
+  // Step x, then check Vout at the end of i in three samples
+  task automatic settle_to(real target);
+    real expected;
+    x = target;
+    #(LOOP_SETTLE);
+    expected = (1.0 + x) * loop.vs / 2.0;
+    repeat (3) begin
+      reach(1'b0, 1'b0);
+      #(HALF_PERIOD / 2 - 10.0);
+      checks++;
+      if (vout > expected + VOUT_BOUND || vout < expected - VOUT_BOUND) begin
+        failures++;
+        $display("FAIL at %0t: Vout %.4f V at x = %.1f, expected %.4f V", $time, vout, x, expected);
+      end
+    end
+    $display("phasegen_tb: x = %.1f, Vout %.6f V against %.6f V", x, vout, expected);
+  endtask
+
   initial begin
+    $timeformat(-9, 1, " ns", 0);
+
     // reset test: no output may be unknown once rst_n has been low for a moment
     #(10.0);
     reset_unknowns = $countones({$isunknown(a), $isunknown(b)});
@@ -181,6 +211,12 @@ module phasegen_tb;
     stop_clock(1'b0);
     release_reset("release after the clock stopped low");
     $display("phasegen_tb: clock stopped high and low, %0d checks, %0d failures", checks, failures);
+
+    // loop model driven by the count
+    settle_to(0.4);
+    settle_to(-0.8);
+    settle_to(0.8);
+    settle_to(0.0);
 
     finish_run();
   end

@@ -78,9 +78,11 @@ module laurel_loop (
   // read one table, whose rows must lie on an even grid
   task automatic read_table(input int fd, input string path, input int which, input int count);
     real first, second;
+    string line;
     if (count < 2 || count > TABLE_SIZE) stop(path, "a table is too short or too long");
     for (int row = 0; row < count; row++) begin
-      if ($fscanf(fd, "%f %f\n", first, second) != 2) stop(path, "a table row is not two numbers");
+      if (!$fgets(line, fd) || $sscanf(line, "%f %f", first, second) != 2)
+        stop(path, "a table row is not two numbers");
       table_x[which][row] = first;
       table_y[which][row] = second;
     end
@@ -91,9 +93,9 @@ module laurel_loop (
         stop(path, "a table is not evenly spaced");
   endtask
 
-  // read the parameter file, +parameters=PATH
+  // read the parameter file, +parameters=PATH, where a line that begins with # is a comment
   task automatic read_parameters;
-    string path;
+    string path, line;
     int fd;
     reg [8*40-1:0] name;
     real value;
@@ -102,10 +104,10 @@ module laurel_loop (
     if (fd == 0) stop(path, "cannot open");
     table_count[OTA_ERROR] = 0;
     table_count[BUFFER_OUTPUT] = 0;
-    while (!$feof(fd)) begin
-      if ($fscanf(fd, "%s %f\n", name, value) != 2) begin
-        if (!$feof(fd)) stop(path, "unreadable line");
-      end else begin
+    while ($fgets(line, fd)) begin
+      if (line.len() == 0 || line[0] == "#") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) stop(path, "unreadable line");
+      else begin
         case (name)
           "vs": vs = value;
           "vr_v": vr_dc = value;

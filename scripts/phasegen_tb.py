@@ -42,6 +42,8 @@ def main():
     os.makedirs(folder, exist_ok=True)
     design = os.path.join(ROOT, "logic", "phasegen.sv")
     bench = os.path.join(ROOT, "logic", "phasegen_tb.sv")
+    loop = os.path.join(ROOT, "model", "laurel_loop.sv")
+    parameters = os.path.join(ROOT, "tests", "cases", "model_parameters_tt.txt")
 
     # take the kit models of the cells that the phase generator uses
     if not os.path.exists(LIBRARY):
@@ -59,11 +61,14 @@ def main():
 
     # compile and run
     program = os.path.join(folder, "phasegen_tb.vvp")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", program, bench, design, cells],
+    if not os.path.exists(parameters):
+        fail(f"no model parameters at {parameters}")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", program, bench, design, loop, cells],
                               capture_output=True, text=True)
     if compiled.returncode:
         fail("iverilog failed:\n" + compiled.stdout + compiled.stderr)
-    run = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, cwd=folder)
+    run = subprocess.run(["vvp", "-n", program, f"+parameters={parameters}"],
+                         capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode:

@@ -227,7 +227,7 @@ The pictures are made from the GDS by layout/picture.py (`make pictures`). The G
 
 ## Phase generator testbench
 
-logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The bench does not yet drive the loop model, which is not built, so the check that Vout settles to (1 + x)·vs/2 stands in signoff/pending. `python3 scripts/phasegen_tb.py`, the command of the bench, on the files of commit 1d6b518 gave 118 checks, no failure and no unknown output. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
+logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The count also drives the loop model of model/laurel_loop.sv, with the parameters of the tt corner in tests/cases/model_parameters_tt.txt, which the model bench wrote in a run at tt and which are committed with a note of that run. x steps to 0.4, -0.8, 0.8 and 0, and after 0.1 ms at each the bench checks Vout at the end of i in three samples against (1 + x)·vs/2 within 1 mV. The model ends within 0.7 mV of it, and with A and B swapped at the model's input, so that it sees the sub-phases as c, p, a, i, it ends 6 to 7 mV off and the bench reports 9 failures (a run by hand on a copy). `python3 scripts/phasegen_tb.py`, the command of the bench, gave 978 checks, no failure and no unknown output, in under 2 s. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
 
 ## Phase generator flow
 

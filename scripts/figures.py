@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Laurel-Balance bench figures"""
 
+import csv
 import math
 import os
 import re
@@ -27,6 +28,7 @@ SETTLED_STEP = 20e-6
 # about 0.35 mV just as si starts to fall, while Vout still holds.
 SUPPLY_LEAD = 50e-9
 SETTLE_BAND = 1e-3
+STEP_COLUMNS = ("strays", "time_us", "vout_v", "error_mv")
 GAIN_REGION = (3e-3, 0.3)
 
 # switch network
@@ -211,11 +213,16 @@ def straight_line(xs, ys):
     return slope, mean_y - slope * mean_x
 
 
+def line_residues(xs, vouts, span):
+    """Distance of each point from the best straight line as a share of span in %, and the line's slope."""
+    slope, intercept = straight_line(xs, vouts)
+    return [100 * (y - (slope * x + intercept)) / span for x, y in zip(xs, vouts)], slope
+
+
 def linearity(xs, vouts, span):
     """INL from the best straight line and gain error, both as a share of span in %."""
-    slope, intercept = straight_line(xs, vouts)
-    worst = max(abs(y - (slope * x + intercept)) for x, y in zip(xs, vouts))
-    return 100 * worst / span, 100 * (slope / span - 1)
+    residues, slope = line_residues(xs, vouts, span)
+    return max(abs(residue) for residue in residues), 100 * (slope / span - 1)
 
 
 # settling
@@ -704,6 +711,54 @@ def step_figures(bench, runs):
     return figures
 
 
+def step_table(bench, runs):
+    """Vout at the end of each sub-phase i of every run, and its distance from the run's final value."""
+    rows = []
+    for name, _ in bench["runs"]:
+        strays = name.split("_", 1)[1]
+        times, vouts, _ = runs[name]["samples"]
+        final = geometric_limit(vouts)
+        rows += [[strays, f"{when * 1e6:.4f}", f"{vout:.7f}", f"{(vout - final) * 1e3:.4f}"]
+                 for when, vout in zip(times, vouts)]
+    return STEP_COLUMNS, rows
+
+
+def write_table(path, header, rows):
+    if not rows:
+        raise BenchError(f"no rows for {os.path.basename(path)}")
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(header)
+        table.writerows(rows)
+    progress(f"{os.path.basename(path)}: {len(rows)} rows")
+
+
+def read_table(path, header, least=2):
+    """Columns of a table written for the plots, each as an array, failing on anything unexpected."""
+    name = os.path.basename(path)
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != list(header):
+        found = ",".join(lines[0]) if lines else "none"
+        raise BenchError(f"{name}: expected the columns {','.join(header)}, found {found}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise BenchError(f"{name}:{number}: expected {len(header)} fields, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{name}:{number}: not a number in {','.join(fields)!r}")
+    if len(rows) < least:
+        raise BenchError(f"{name} holds {len(rows)} rows, fewer than {least}")
+    table = np.array(rows)
+    if not np.isfinite(table).all():
+        raise BenchError(f"{name} holds values that are not finite")
+    return dict(zip(header, table.T))
+
+
 def startup_figures(bench, runs):
     figures, starts = {}, []
     for name, x in bench["runs"]:
@@ -864,7 +919,8 @@ BENCHES = {
     "linearity": {"runs": [("point_1", -0.5), ("point_2", -1 / 3), ("point_3", -1 / 6), ("point_4", 0.0),
                            ("point_5", 1 / 6), ("point_6", 1 / 3), ("point_7", 0.5)],
                   "figures": linearity_figures},
-    "step": {"runs": [("step_1", 0.4), ("step_0", 0.4)], "t_step": 12.25e-6, "figures": step_figures},
+    "step": {"runs": [("step_1", 0.4), ("step_0", 0.4)], "t_step": 12.25e-6, "figures": step_figures,
+             "table": ("step_response.csv", step_table)},
     "startup": {"runs": [("start_0", 0.5), ("start_1", 0.5)], "t_release": 1.6e-6, "figures": startup_figures},
     "noise": {"post": noise_figures},
     "reset": {"post": reset_figures},
@@ -890,6 +946,11 @@ def bench_figures(name, folder, root=None):
             for run, x in bench["runs"]}
     figures = bench["figures"](bench, runs) if "figures" in bench else {}
     figures.update(transient_figures(bench, runs, folder))
+
+    # write the bench's table for the plots
+    if "table" in bench:
+        filename, table = bench["table"]
+        write_table(os.path.join(folder, filename), *table(bench, runs))
     return figures
 
 

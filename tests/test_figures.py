@@ -760,3 +760,49 @@ def test_reset_field_takes_the_worst_pad_in_any_case(tmp_path):
     (tmp_path / "fields.txt").write_text("0 0.001 -0.002\n1 -0.03 0.004\n")
     with pytest.raises(BenchError):
         figures.reset_figures(str(tmp_path))
+
+
+# tables for the plots
+def test_step_table_holds_every_sample_and_its_error(tmp_path):
+    bench = figures.BENCHES["step"]
+    one, zero = step_run(0.5, 120e-6, 1.65, 2.31), step_run(0.25, 120e-6, 1.65, 2.0)
+    path = tmp_path / "step_response.csv"
+    runs = {"step_1": {"samples": one}, "step_0": {"samples": zero}}
+    figures.write_table(str(path), *figures.step_table(bench, runs))
+    table = figures.read_table(str(path), figures.STEP_COLUMNS)
+    strays = table["strays"] == 1
+    assert strays.sum() == len(one[0]) and (~strays).sum() == len(zero[0])
+    assert table["time_us"][strays][:3] == pytest.approx([12.0, 14.0, 16.0])
+    assert table["vout_v"][~strays][0] == pytest.approx(1.65)
+
+    # the error halves each sample at k = 0.5 and falls by a quarter at k = 0.25
+    assert table["error_mv"][strays][:4] == pytest.approx([-660.0, -330.0, -165.0, -82.5], abs=1e-3)
+    assert table["error_mv"][~strays][:3] == pytest.approx([-350.0, -262.5, -196.875], abs=1e-3)
+    assert abs(table["error_mv"][strays][-1]) < 1e-3
+
+
+def test_step_table_of_an_unsettled_run_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    growing = samples_of(geometric(2.31, 0.01, 2.3, 60), first=12e-6)
+    settled = step_run(0.5, 120e-6)
+    with pytest.raises(BenchError):
+        figures.step_table(figures.BENCHES["step"], {"step_1": {"samples": settled}, "step_0": {"samples": growing}})
+    status, found = run_main(monkeypatch, capsys, tmp_path, tmp_path, "step")
+    assert status == 1 and found == {}
+    assert not (tmp_path / "step_response.csv").exists()
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "strays,time_us,vout_v\n1,12.0,1.65\n1,14.0,1.98\n",
+    "strays,time_us,vout_v,error_mv\n1,12.0,1.65,-660\n1,14.0,1.98\n",
+    "strays,time_us,vout_v,error_mv\n1,12.0,1.65,-660\n1,14.0,one,-330\n",
+    "strays,time_us,vout_v,error_mv\n1,12.0,1.65,-660\n1,14.0,nan,-330\n",
+    "strays,time_us,vout_v,error_mv\n1,12.0,1.65,-660\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "step_response.csv"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        figures.read_table(str(path), figures.STEP_COLUMNS)
+    with pytest.raises(BenchError):
+        figures.read_table(str(tmp_path / "absent.csv"), figures.STEP_COLUMNS)

@@ -20,6 +20,8 @@ DECKS = [("model_ota", "model_ota.log"), ("model_buffer", "model_buffer.log"),
 LOOP_X = 0.4
 WIDE_XS = [round(-0.8 + 0.1 * step, 1) for step in range(17)]
 STATIC_SAMPLES = 40
+TRANSFER_COLUMNS = ("x", "vout_v", "error_mv", "inl_pct")
+TRACE_COLUMNS = ("time_us", "x", "acceleration_m_s2")
 FIGURES = ["vm_error_mv", "vm_model_mv", "vm_transistor_mv", "inl_wide_pct", "gain_error_wide_pct",
            "balanced_stuck", "balanced_peak_x", "difference_stuck", "difference_peak_x",
            "freeze_stuck", "freeze_untimed_stuck"]
@@ -106,6 +108,20 @@ def stuck(output, case):
     return int(found["stuck"]), float(found["peak"])
 
 
+def write_transfer(path, vouts, supply):
+    """Vout of each static point, its error against (1 + x) vs/2 and its distance from the best line."""
+    xs = sorted(vouts)
+    residues, _ = figures.line_residues(xs, [vouts[x] for x in xs], supply / 2)
+    rows = [[f"{x:.1f}", f"{vouts[x]:.7f}", f"{(vouts[x] - (1 + x) * supply / 2) * 1e3:.4f}", f"{residue:.6f}"]
+            for x, residue in zip(xs, residues)]
+    figures.write_table(path, TRANSFER_COLUMNS, rows)
+
+
+def check_trace(path):
+    trace = figures.read_table(path, TRACE_COLUMNS)
+    progress(f"{os.path.basename(path)}: {len(trace['time_us'])} samples to {trace['time_us'][-1]:.0f} us")
+
+
 def model_figures(folder, supply, transistor_mv):
     values, tables = parameters.model_parameters(folder, ROOT, supply)
     parameter_file = os.path.join(folder, "model_parameters.txt")
@@ -120,14 +136,17 @@ def model_figures(folder, supply, transistor_mv):
     progress(f"{len(vouts)} static points from x = {WIDE_XS[0]} to {WIDE_XS[-1]}")
     model_mv = (vouts[LOOP_X] - (1 + LOOP_X) * supply / 2) * 1e3
     inl, gain = figures.linearity(WIDE_XS, [vouts[x] for x in WIDE_XS], supply / 2)
+    write_transfer(os.path.join(folder, "model_transfer.csv"), vouts, supply)
     found = {"vm_error_mv": model_mv - transistor_mv, "vm_model_mv": model_mv, "vm_transistor_mv": transistor_mv,
              "inl_wide_pct": inl, "gain_error_wide_pct": gain}
 
     # the mass taken to x = 0.8 and let go, balanced and with the charge-difference readout
     for readout in ("balanced", "difference"):
         progress(f"stiction run, {readout} readout")
-        output = run_model(program, folder, parameter_file, test="stiction", readout=readout)
+        trace = os.path.join(folder, f"stiction_{readout}.csv")
+        output = run_model(program, folder, parameter_file, test="stiction", readout=readout, trace=trace)
         found[f"{readout}_stuck"], found[f"{readout}_peak_x"] = stuck(output, readout)
+        check_trace(trace)
 
     # clock stopped in c and in i at x = 0.4, then the mass taken to x = 0.8
     freezes = []

@@ -7,6 +7,7 @@ module model_tb;
   localparam real OMEGA_N = 4430.0;
   localparam real GAP = 5e-6;
   localparam real HALF_PERIOD_NS = 500.0;
+  localparam real TRACE_STEP_NS = 10000.0;
 
   logic clk, clock_runs, a, b;
   logic mechanics, difference_readout_on, stop_in_c, at_stop;
@@ -14,8 +15,8 @@ module model_tb;
   real vout, loop_charge_a, loop_charge_b, difference_charge_a, difference_charge_b;
   real mass_charge_a, mass_charge_b;
   real x_start, x_peak, ramp_us, hold_us, wait_after_us;
-  string test, readout, stop_in;
-  int samples;
+  string test, readout, stop_in, trace_path;
+  int samples, trace;
 
   laurel_loop loop (.a(a), .b(b), .x(x_loop), .vout(vout), .charge_a(loop_charge_a), .charge_b(loop_charge_b));
   difference_readout difference (.x(x_mass), .charge_a(difference_charge_a), .charge_b(difference_charge_b));
@@ -40,6 +41,26 @@ module model_tb;
         clk = !clk;
         if (clk) a = !b;
         else b = a;
+      end
+    end
+  end
+
+  // write time, mass position and acceleration every 10 us when a trace is asked for
+  // Each sample is taken 1 ps after its mark, so the ramp's update at the mark is
+  // always in it, and it falls between steps of the mechanics.
+  initial begin
+    trace = 0;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) begin
+        $display("model_tb: cannot write %0s", trace_path);
+        $fatal(1);
+      end
+      $fdisplay(trace, "time_us,x,acceleration_m_s2");
+      #0.001;
+      forever begin
+        $fdisplay(trace, "%.3f,%.6f,%.6e", $realtime / 1000.0, x_mass, acceleration);
+        #(TRACE_STEP_NS);
       end
     end
   end
@@ -131,6 +152,7 @@ module model_tb;
       $display("model_tb: unknown test %0s", test);
       $fatal(1);
     end
+    if (trace != 0) $fclose(trace);
     $finish;
   end
 

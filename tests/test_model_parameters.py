@@ -13,6 +13,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
+import figures  # noqa: E402
 import parameters  # noqa: E402
 from figures import BenchError  # noqa: E402
 
@@ -263,3 +264,61 @@ def test_model_is_ratiometric_at_mid_scale(tmp_path):
     vout = static_point(tmp_path, values, flat, 0.0)
     assert abs(vout - VS / 2) < 0.1e-3
     assert not math.isnan(vout)
+
+
+# tables for the plots
+def test_transfer_table_holds_error_and_bow(tmp_path):
+    bow = 1e-3
+    vouts = {x: (1 + x) * VS / 2 + 0.5e-3 + bow * x * x for x in bench.WIDE_XS}
+    path = str(tmp_path / "model_transfer.csv")
+    bench.write_transfer(path, vouts, VS)
+    table = figures.read_table(path, bench.TRANSFER_COLUMNS, least=len(bench.WIDE_XS))
+    assert list(table["x"]) == pytest.approx(bench.WIDE_XS)
+    assert table["error_mv"][-1] == pytest.approx(0.5 + 0.64, abs=1e-4)
+
+    # the best line through x^2 on a symmetric grid is its mean, 0.24 here
+    middle = bench.WIDE_XS.index(0.0)
+    assert table["inl_pct"][middle] == pytest.approx(-100 * bow * 0.24 / (VS / 2), abs=1e-6)
+    assert table["inl_pct"][-1] == pytest.approx(100 * bow * 0.40 / (VS / 2), abs=1e-6)
+
+
+def test_transfer_table_needs_three_points(tmp_path):
+    path = tmp_path / "model_transfer.csv"
+    with pytest.raises(BenchError):
+        bench.write_transfer(str(path), {-0.1: 1.5, 0.1: 1.8}, VS)
+    assert not path.exists()
+
+
+def stiction_trace(tmp_path, trace):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("iverilog and vvp are needed for the model tests")
+    values, tables = model_values(0.0)
+    program = bench.compile_model(str(tmp_path))
+    path = str(tmp_path / "model_parameters.txt")
+    parameters.write_parameters(path, values, tables)
+    return bench.run_model(program, str(tmp_path), path, test="stiction", ramp_us=100, hold_us=20, wait_us=30,
+                           trace=trace)
+
+
+def test_stiction_trace_follows_the_ramp(tmp_path):
+    trace = str(tmp_path / "stiction_balanced.csv")
+    stiction_trace(tmp_path, trace)
+    bench.check_trace(trace)
+    table = figures.read_table(trace, bench.TRACE_COLUMNS)
+    assert list(table["time_us"]) == pytest.approx(list(range(0, 150, 10)))
+
+    # a raised cosine to the pull that holds x = 0.8, then none once let go
+    holding = 4430.0 ** 2 * 0.8 * 5e-6
+    assert table["acceleration_m_s2"][5] == pytest.approx(holding / 2, rel=1e-5)
+    assert table["acceleration_m_s2"][10] == pytest.approx(holding, rel=1e-5)
+    assert table["acceleration_m_s2"][12] == 0
+    assert 0 < table["x"][10] < table["x"][12] < 0.8
+
+
+def test_stiction_trace_to_a_missing_folder_fails(tmp_path):
+    with pytest.raises(BenchError):
+        stiction_trace(tmp_path, str(tmp_path / "absent" / "stiction_balanced.csv"))
+    short = tmp_path / "short.csv"
+    short.write_text("time_us,x,acceleration_m_s2\n0.000,0.000000,0.000000e+00\n10.000,0.1\n")
+    with pytest.raises(BenchError):
+        bench.check_trace(str(short))

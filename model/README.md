@@ -15,3 +15,5 @@ Run the whole bench at one corner with `signoff sim signoff/laurel.toml model --
 
     iverilog -g2012 -o model.vvp model/*.sv
     vvp -n model.vvp +parameters=model_parameters.txt +test=static +x=0.4
+
+With `+trace=PATH` the testbench also writes the time in us, the x of the mass and the acceleration to PATH every 10 us. The bench leaves such a trace for each stiction case (stiction_balanced.csv, stiction_difference.csv) in its run folder, and model_transfer.csv beside them, with Vout of every static point, its error against (1 + x) vs/2 in mV and its distance from the best straight line in % of vs/2.

@@ -10,6 +10,7 @@ LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
+RUN_FOLDER := build/signoff/$(basename $(notdir $(CONFIG)))
 DRAWN := ota sw_array level_shifter level_shifter_low pad_driver sw_driver \
 	sw_inv sw_nand2 sw_nand3 sw_nand4 sw_nor2 sw_aoi21 sw_sense clock_timer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -19,7 +20,7 @@ SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen saves layout pictures loop flow test check clean
+.PHONY: all netlists phasegen saves layout pictures loop flow test check plots clean
 all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
@@ -85,11 +86,19 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test and sign off
+# The commit goes into the run folder after the run, which empties the folder
+# first. The plots name the run by it.
 check: all test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	git rev-parse --short=12 HEAD > $(RUN_FOLDER)/commit || { rm -f $(RUN_FOLDER)/commit; echo "note: no commit for $(RUN_FOLDER)"; }
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+
+# Draw the datasheet plots from a whole run
+RUN ?= $(RUN_FOLDER)
+plots:
+	$(PYTHON) scripts/plots.py $(RUN) --out doc/img $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 clean:
 	rm -rf build

@@ -43,7 +43,7 @@ def corners(run, bench):
     folder = os.path.join(run, "spec", bench)
     if not os.path.isdir(folder):
         raise PlotError(f"{folder} is missing, so the run has no {bench} bench")
-    found = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
+    found = [name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))]
     if not found:
         raise PlotError(f"{folder} holds no corner")
     return sorted(found, key=lambda name: (name != TYPICAL, name))

@@ -20,7 +20,7 @@ SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen saves layout pictures loop flow test check plots clean
+.PHONY: all netlists phasegen saves layout pictures loop flow test check plots datasheet clean
 all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
@@ -99,6 +99,10 @@ check: all test
 RUN ?= $(RUN_FOLDER)
 plots:
 	$(PYTHON) scripts/plots.py $(RUN) --out doc/img $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
+# Write the datasheet's plots and results table from a whole run
+datasheet: plots
+	$(PYTHON) scripts/results_table.py $(RUN) --document doc/datasheet.md
 
 clean:
 	rm -rf build

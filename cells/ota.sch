@@ -49,12 +49,12 @@ C {lab_pin.sym} 20 410 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 380 0 0 {name=l23 lab=bias_n}
 C {lab_pin.sym} 20 380 0 1 {name=l24 lab=vss}
 T {2.5 uA into cascode_p} 60 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 540 0 0 {name=MBIASPC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 540 0 0 {name=MBIASPC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l25 lab=cascode_p}
 C {lab_pin.sym} 20 510 0 1 {name=l26 lab=vs}
 C {lab_pin.sym} -20 540 0 0 {name=l27 lab=cascode_p}
 C {lab_pin.sym} 20 540 0 1 {name=l28 lab=vs}
-T {leaves 0.23 to 0.31 V across MSRCP and MSRCM} 60 530 0 0 0.15 0.15 {}
+T {wide so MSRCP and MSRCM keep 0.15 to 0.20 V and the output reaches 0.9 of vs at 3.0 V} 60 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MFEEDNC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l29 lab=cascode_n}
 C {lab_pin.sym} 20 670 0 1 {name=l30 lab=vs}

@@ -38,7 +38,7 @@ set rows {
         {MSRCP_2 8 2 2 top} {SOURCE_DUMMY_2 8 2 1 top}}}
     {bias_p p {
         {MREF 4 2 1 top} {MFEEDN 2 2 1 top} {MFEEDNC 1 2 1 top}
-        {MBIASPC 2 2 1 top} {MBIASP 10 2 1 top}}}
+        {MBIASPC 4 2 1 top} {MBIASP 10 2 1 top}}}
 }
 
 # Tracks over each row: net, offset from the row centre, and the contacts it

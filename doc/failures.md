@@ -134,4 +134,12 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Tail slip followed by the model.** The first circuit fault for the model rows halved the OTA's tail current. At tt gm fell from 84 to 53 uS and Vout at x = 0.4 moved by -2.1 mV on transistors, and the model, whose parameters come from the faulted OTA, moved by -1.4 mV, leaving 0.33 mV between them. With a tenth of the tail current gm fell to 17 uS at tt and 12 uS at ss_hot, which puts the autozero's time constant on C3 (0.6 and 0.8 us) above the length of sub-phase a. The loop then moved by -23 mV at tt and -32 mV at ss_hot, and the model missed 2.0 and 5.1 mV of it. These runs used a copy of the extracted netlist with the tail width edited. The fault kept is the tenth, as a slipped decimal point in the tail width of the schematic and the layout. In `signoff run signoff/laurel.toml --only faults` on commit 9f14aa1 the faulted loop read -22.9, -17.2, -32.6 and -16.3 mV at tt, ss_cold, ss_hot and ff_cold, the model -20.9, -14.6, -27.5 and -16.3 mV, and model_agreement failed at ss_hot with 5.08 mV. The same run then started the whole specification on a clean copy and was stopped there. The clean figures of model_agreement are those of the runs in the README (Model).
 
-**Wide INL at ss_hot (open, stretch row).** The model gives 0.078 % of INL over x = ±0.8 at ss_hot against the 0.05 % of the stretch row inl_wide. The OTA's input error is -16 uV at mid supply and -0.74 mV at 2.7 V (0.9 of vs), where its gain falls at vs = 3.0 V and 125 C, so Vout at x = 0.8 ends 2.0 mV low. The stiction run on transistors shows the same end (0.8990 of vs at x = 0.8). The other corners are at most 0.010 %.
+**Wide INL at ss_hot.** The model gave 0.078 % of INL over x = ±0.8 at ss_hot against the 0.05 % of the stretch row inl_wide. The OTA's input error was -16 uV at mid supply and -0.74 mV at 2.7 V (0.9 of vs), so Vout at x = 0.8 ended 2.0 mV low. The stiction run on transistors showed the same end (0.8990 of vs at x = 0.8). At vs = 3.0 V the output has 0.3 V left below the rail there, and the bias diode MBIASPC (2u/2u) kept 0.23 to 0.31 V across the PMOS current sources MSRCP and MSRCM, which left too little for the cascodes above them. A wider MBIASPC lowers the cascodes' gate bias, and so the sources' drain voltage. Each width was run through the model bench at ss_hot on the drawn OTA (`signoff sim signoff/laurel.toml model --corner ss_hot`): 
+
+| MBIASPC | inl_wide_pct at ss_hot | OTA error from 0.2 to 0.8 of vs at ss_hot | Vout - 1.4·vs/2 on transistors at ss_hot |
+|---|---|---|---|
+| 2u/2u | 0.078 % | 0.02 mV | -0.78 mV |
+| 6u/2u | 0.020 % | about 0.28 mV, over the 0.15 mV of ota_output_error | -2.69 mV |
+| 4u/2u | 0.043 % | 0.072 mV (0.123 mV at ff_cold, the worst corner) | -1.35 mV |
+
+At 6u the sources come out of saturation at every output level, and the OTA's gain falls across the whole range. The width kept is 4u, which leaves 0.15 to 0.20 V across the sources over the corners. The tail-slip fault still fails model_agreement at ss_hot with it (5.78 mV).

@@ -8,10 +8,10 @@ module phasegen_tb;
   localparam real SETTLE = 2.0;
 
   // Each step of x gets 0.1 ms, the settling bound. The model in the right order
-  // ends within 0.7 mV of (1 + x) vs/2 at x = -0.8 to 0.8, and with the sub-phases
-  // taken as c, p, a, i it ends 6 to 7 mV off, so Vout is held to 1 mV.
+  // ends within 0.9 mV of (1 + x) vs/2 at x = -0.8 to 0.8, and with the sub-phases
+  // taken as c, p, a, i it ends 7 to 8 mV off, so Vout is held to 2 mV.
   localparam real LOOP_SETTLE = 100_000.0;
-  localparam real VOUT_BOUND = 1e-3;
+  localparam real VOUT_BOUND = 2e-3;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;

@@ -113,8 +113,8 @@ def table(run, configuration):
     folder = os.path.join(run, "spec")
     values = read_values(os.path.join(folder, "values.csv"))
     schematics = schematic_cells(configuration)
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| Row | Figure | Limit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in spec_rows(configuration):
         bench = row["figure"].split(".")[0]
         mine = [entry for entry in values if entry[0] == row["name"]]
@@ -137,8 +137,7 @@ def table(run, configuration):
             status = ""
         unit = f" ({row['unit']})" if row.get("unit") else ""
         stretch = ", stretch" if row.get("stretch") else ""
-        about = row["about"][0].lower() + row["about"][1:] if row["about"][1:2].islower() else row["about"]
-        name = f"{row['name']}{stretch}, {about}{unit}"
+        name = f"{row['name']}{stretch} | {row['about']}{unit}"
         if status:
             cells = [status] + cells[1:]
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {where} |")

@@ -50,8 +50,8 @@ def make_run(tmp_path, values):
 
 
 def rows_of(text):
-    return {line.split(",")[0].strip("| "): [cell.strip() for cell in line.split("|")[1:-1]]
-            for line in text.splitlines()[2:]}
+    cells = [[cell.strip() for cell in line.split("|")[1:-1]] for line in text.splitlines()[2:]]
+    return {row[0]: row[1:] for row in cells}
 
 
 # a table with a known answer

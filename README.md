@@ -73,37 +73,11 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 ## Results
 
+The datasheet (doc/datasheet.md) lists every row at every corner from the whole run of `.ci/run` on a clean clone of commit 9fc74f5 on 2026-12-23, which ended SIGNOFF PASS for signoff/laurel.toml (31 of 31 rows met, the three planted faults of that configuration caught) and for each of the 14 drawn cells. `make datasheet RUN=build/signoff/laurel` writes its table and plots from such a run.
+
 The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
 
-The table comes from the whole run of `.ci/run` on a clean clone of commit b2c2f44 on 2026-12-23, which took 31.4 minutes on 8 cores and ended SIGNOFF OPEN, with every open item in signoff/pending. Every row in the table is met at every corner shown.
-
-With x = 0 the offset was 0.674, 0.713 and 0.674 mV at -40, 27 and 125 C. The largest voltage across any terminal pair of a device in the switch network and level shifters was 3.34 V at tt and 3.66 V at ff_cold (vs = 3.6 V), both in the latch of the B level shifter. The sg13_hv devices are rated at 3.3 V, so at the top of the supply range the switch gates, level shifters and pad drivers are overstressed by up to 0.36 V.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| function_typ, Vout - 1.4·vs/2 at x = 0.4 | ±15 mV | 0.0574 mV |  |  |  |
-| function, the same at every corner | ±15 mV | 0.0574 mV | 0.0087 mV | -0.777 mV | 0.227 mV |
-| offset at x = 0, 16 mismatch samples | ±6 mV | 0.588 to 0.903 mV |  |  |  |
-| offset_drift, offset change from -40 to 125 C | < 3 mV | 0.0394 mV |  |  |  |
-| inl, INL over x = ±0.5, share of span | < 0.1 % | 0.00837 % | 0.00959 % | 0.0134 % | 0.00744 % |
-| sensitivity, sensitivity error, strays present | ±1 % | -0.0795 % | -0.0827 % | -0.179 % | -0.0502 % |
-| settling to 0.1 % after the step to x = 0.4 | < 100 us | 35.8 us | 43.8 us | 47.8 us | 29.8 us |
-| overshoot of that step | < 2 % | 0.000202 % | 0.000266 % | 0.00027 % | 0.000477 % |
-| noise, 10 Hz to 1 kHz (estimate) | < 50 uV | 29.3 uV | 25.3 uV | 34.5 uV | 25.8 uV |
-| supply_current, current of both rails | < 300 uA | 185 uA |  |  |  |
-| buffer_stability, buffer phase margin | >= 60 deg | 70.3 deg | 79.7 deg | 72.6 deg | 66.3 deg |
-| ota_stability, OTA phase margin | >= 60 deg | 86.6 deg | 86.7 deg | 86.7 deg | 86.6 deg |
-| startup from either rail | < 200 us | 48.4 us | 54.4 us | 56.4 us | 42.4 us |
-| switch_gap, smallest break-before-make gap | >= 1 ns | 2.73 ns | 3.05 ns | 4.46 ns | 1.87 ns |
-| switch_edge, longest switch edge | <= 30 ns | 16.2 ns | 17.6 ns | 25.8 ns | 11.2 ns |
-| switch_pulse, shortest gate pulse | >= 400 ns | 486 ns | 485 ns | 477 ns | 490 ns |
-| switch_overlap, overlap of SZ, SP and SH | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| loop_gain_strays, k with both strays | >= 0.2 | 0.362 | 0.348 | 0.264 | 0.477 |
-| loop_gain_bare, k with no strays | <= 0.95 | 0.645 | 0.603 | 0.471 | 0.821 |
-| rail_excess, excursion beyond a rail in the switch network | <= 0.1 V | 0.0535 V | 0.0687 V | 0.0355 V | 0.0554 V |
-| reset_field, pad to Vout with rst_n low | <= 0.05 V | 0 V | 0 V | 1e-06 V | 0 V |
-| buffer_recovery, recovery from a 4 pC pad kick to 0.1 mV | <= 800 ns | 326 ns | 386 ns | 436 ns | 240 ns |
-| ota_output_error, OTA output error | <= 0.15 mV | 0.037 mV | 0.024 mV | 0.022 mV | 0.083 mV |
+In the same run, with x = 0 the offset was 0.670, 0.700 and 0.652 mV at -40, 27 and 125 C. The largest voltage across any terminal pair of a device in the switch network and level shifters was 3.34 V at tt and 3.66 V at ff_cold (vs = 3.6 V), both in the latch of the B level shifter. The sg13_hv devices are rated at 3.3 V, so at the top of the supply range the switch gates, level shifters and pad drivers are overstressed by up to 0.36 V.
 
 ## Model
 
@@ -118,11 +92,11 @@ The mechanics are m·x'' + b·x' + k·x = m·a + F with ωn = 4430 rad/s, Q = 0.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| OTA gm | 84.5 uS | 90.6 uS | 67.8 uS | 98.3 uS | benches/model_ota.spice, AC at 1 Hz with the output held |
-| OTA current limit, source / sink | 5.44 / 5.81 uA | 5.52 / 6.11 uA | 4.95 / 5.31 uA | 5.99 / 6.38 uA | the same, output current with the input swept over ±0.5 V |
-| OTA input error against output (offset at mid supply) | -18.5 uV | -15.2 uV | -16.2 uV | -25.4 uV | the same, the input for zero current with the output swept, as a table |
-| OTA output range | 0.081 to 3.166 V | 0.070 to 2.885 V | 0.100 to 2.830 V | 0.072 to 3.487 V | where that error is 10 mV from its value at mid supply |
-| OTA output capacitance | 48.4 fF | 49.0 fF | 48.9 fF | 48.0 fF | the same, at 10 MHz, plus 18.6 fF of the switch array and 10 fF of route on O |
+| OTA gm | 78.1 uS | 84.3 uS | 61.9 uS | 91.9 uS | benches/model_ota.spice, AC at 1 Hz with the output held |
+| OTA current limit, source / sink | 4.98 / 5.30 uA | 5.08 / 5.58 uA | 4.49 / 4.79 uA | 5.53 / 5.88 uA | the same, output current with the input swept over ±0.5 V |
+| OTA input error against output (offset at mid supply) | -50.4 uV | -38.6 uV | -50.1 uV | -58.4 uV | the same, the input for zero current with the output swept, as a table |
+| OTA output range | 0.081 to 3.161 V | 0.070 to 2.880 V | 0.100 to 2.825 V | 0.072 to 3.482 V | where that error is 10 mV from its value at mid supply |
+| OTA output capacitance | 48.6 fF | 49.2 fF | 49.1 fF | 48.2 fF | the same, at 10 MHz, plus 18.6 fF of the switch array and 10 fF of route on O |
 | VR resistance and capacitance | 156 kOhm, 3.34 pF | 227 kOhm, 3.64 pF | 155 kOhm, 3.65 pF | 137 kOhm, 3.04 pF | the same, a test current into VR, plus C_VR of the caps cell |
 | buffer time constant | 27.6 ns | 24.4 ns | 48.3 ns | 22.6 ns | benches/model_buffer.spice, a 10 mV step into 20 pF |
 | buffer slew, rise / fall | 11.0 / 8.3 V/us | 8.0 / 6.9 V/us | 7.7 / 6.8 V/us | 14.3 / 10.0 V/us | the same, 0.5 to 0.8 and 0.8 to 0.2 of vs |
@@ -131,27 +105,27 @@ The mechanics are m·x'' + b·x' + k·x = m·a + F with ωn = 4430 rad/s, Q = 0.
 
 C3, C4, Cc, C_att and C_VR are read from the caps cell of the corner's netlist, the wire loads from spice/laurel.spice, and the cshunt of 30 fF from benches/fixture.spice. The sensor, its strays and the 20 pF load are those of the bench, and P carries the 100 fF estimate of the noise figures. The model has no charge injection, because every switch carries half-size dummies.
 
-The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The table comes from the runs of each corner on commit 6ea3a44. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
+The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The tables come from the model bench in the whole run of `.ci/run` on a clean clone of commit 9fc74f5. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
 
 | Figure | Row, limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| vm_error_mv, model minus transistors at x = 0.4 | model_agreement, ±3 mV | -0.367 mV | -0.224 mV | 0.498 mV | -0.523 mV |
-| vm_model_mv, Vout - 1.4·vs/2 of the model | none | -0.309 mV | -0.215 mV | -0.278 mV | -0.296 mV |
-| vm_transistor_mv, the same on transistors | none | 0.057 mV | 0.009 mV | -0.777 mV | 0.227 mV |
-| inl_wide_pct, INL over x = ±0.8 in steps of 0.1 | inl_wide (stretch), < 0.05 % | 0.0066 % | 0.0036 % | 0.078 %, missed | 0.010 % |
-| gain_error_wide_pct | none | -0.041 % | -0.031 % | -0.061 % | -0.038 % |
+| vm_error_mv, model minus transistors at x = 0.4 | model_agreement, ±3 mV | -0.290 mV | -0.119 mV | 0.782 mV | -0.517 mV |
+| vm_model_mv, Vout - 1.4·vs/2 of the model | none | -0.519 mV | -0.381 mV | -0.566 mV | -0.456 mV |
+| vm_transistor_mv, the same on transistors | none | -0.229 mV | -0.262 mV | -1.348 mV | 0.061 mV |
+| inl_wide_pct, INL over x = ±0.8 in steps of 0.1 | inl_wide (stretch), < 0.05 % | 0.0100 % | 0.0052 % | 0.0434 % | 0.0126 % |
+| gain_error_wide_pct | none | -0.064 % | -0.051 % | -0.088 % | -0.055 % |
 | balanced_stuck (peak x) | no_stiction, 0 | 0 (0.816) | 0 (0.816) | 0 (0.816) | 0 (0.816) |
 | difference_stuck (peak x) | difference_sticks, 1 | 1 (0.98) | 1 (0.98) | 1 (0.98) | 1 (0.98) |
 | freeze_stuck, clock stopped in c or in i | the run fails unless 0 | 0 | 0 | 0 | 0 |
 | freeze_untimed_stuck, the same with no timer | none | 1 | 1 | 1 | 1 |
 
-At ss_hot the wide INL misses the stretch row, because the OTA's input error reaches -0.74 mV at 2.7 V (0.9 of vs) against -16 uV at mid supply, and Vout at x = 0.8 ends 2.0 mV low. The stiction run on transistors shows the same end (Runs outside CI, Both ends of the stretch range: 0.8990 of vs at x = 0.8). With the clock stopped and no timer, N floats with the pads at vs and vss and the mass stays at the stop once the acceleration is gone, which is case T2 of the design review. The timer forces sub-phase a, the gaps lose their charge, and the mass returns. The bench takes about 150 s at each corner, about 80 s of it the loop on transistors.
+At ss_hot the wide INL comes closest to the stretch row. The OTA's input error is -50 uV at mid supply and -0.62 mV at 2.7 V (0.9 of vs), where its output has 0.3 V left below vs = 3.0 V, and Vout at x = 0.8 ends 1.8 mV low. The OTA's cascode bias was widened for this (Design failures, Model), which took the figure from 0.078 % to 0.043 % and lowered the OTA's gain over its whole range. With the clock stopped and no timer, N floats with the pads at vs and vss and the mass stays at the stop once the acceleration is gone, which is case T2 of the design review. The timer forces sub-phase a, the gaps lose their charge, and the mass returns. The bench takes about 150 s at each corner, about 80 s of it the loop on transistors.
 
 ## Simulation rate and CI time
 
 The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
 
-The clean-clone run of `.ci/run` above took 31.4 minutes on 8 cores, with two other workers on the machine, and used 196 minutes of CPU (user time of the run and its children). On 2 cores the same work takes about 98 minutes, from that CPU time, which is inside the 120 minutes allowed. The model bench, added since, takes about 150 s of CPU at each corner (Model), about 10 minutes over the four corners, and its fault (tests/faults/ota_tail_slip.patch) runs it once more on the faulted copy.
+The clean-clone run of `.ci/run` on commit 9fc74f5 took 31.0 minutes on 8 cores and used 202 minutes of CPU (user time of the run and its children), the model bench and its fault included. On 2 cores the same work takes about 101 minutes, estimated from that CPU time and not measured on 2 cores, which is inside the 120 minutes allowed. With every bench running at once, the loop benches of that run cost 3.14 to 3.38 s of CPU per us, against 2.76 s alone.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 
@@ -174,7 +148,7 @@ The OTA, the nine switches, both level shifters, the pad driver, the switch driv
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
-| ota | 55.9 x 78.5 um | 4391 um² | 339 fF, about 100 fF of it the resistor bodies | output error at most 0.15 mV, 0.083 mV worst (ff_cold) |
+| ota | 55.9 x 78.5 um | 4391 um² | 339 fF, about 100 fF of it the resistor bodies | output error at most 0.15 mV, 0.123 mV worst (ff_cold) |
 | sw_array | 63.3 x 20.5 um | 1313 um² | 136 fF | time constant of SC and SR at most 100 ns, 83 ns worst (ss_hot) |
 | level_shifter | 19.7 x 11.5 um | 230 um² | 13.3 fF | delay at most 3 ns, 2.47 ns worst (ss_hot) |
 | level_shifter_low | 19.7 x 11.5 um | 230 um² | 13.1 fF | delay at most 3 ns, 2.29 ns worst (ss_hot) |
@@ -227,7 +201,7 @@ The pictures are made from the GDS by layout/picture.py (`make pictures`). The G
 
 ## Phase generator testbench
 
-logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The count also drives the loop model of model/laurel_loop.sv, with the parameters of the tt corner in tests/cases/model_parameters_tt.txt, which the model bench wrote in a run at tt and which are committed with a note of that run. x steps to 0.4, -0.8, 0.8 and 0, and after 0.1 ms at each the bench checks Vout at the end of i in three samples against (1 + x)·vs/2 within 1 mV. The model ends within 0.7 mV of it, and with A and B swapped at the model's input, so that it sees the sub-phases as c, p, a, i, it ends 6 to 7 mV off and the bench reports 9 failures (a run by hand on a copy). `python3 scripts/phasegen_tb.py`, the command of the bench, gave 978 checks, no failure and no unknown output, in under 2 s. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
+logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The count also drives the loop model of model/laurel_loop.sv, with the parameters of the tt corner in tests/cases/model_parameters_tt.txt, which the model bench wrote in the whole run of .ci/run on commit 9fc74f5 and which are committed with a note of that run. x steps to 0.4, -0.8, 0.8 and 0, and after 0.1 ms at each the bench checks Vout at the end of i in three samples against (1 + x)·vs/2 within 2 mV. The model ends within 0.9 mV of it. With A and B swapped at the model's input, so that it sees the sub-phases as c, p, a, i, it ends 7 to 8 mV off and the bench reports 9 failures (a run by hand on a copy). `python3 scripts/phasegen_tb.py`, the command of the bench, gave 978 checks, no failure and no unknown output, in under 2 s. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
 
 ## Phase generator flow
 

@@ -62,12 +62,46 @@ The sg13_hv devices are rated at 3.3 V. At vs = 3.6 V the switch gates, level sh
 
 ## Performance
 
-Every row of the specification and of the project is listed below at the four sign-off corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 125 C) and ff_cold (ff, 3.6 V, -40 C). RUN_NAME The Source column says where each figure comes from. A loop bench simulates the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, junction areas and the estimated wire loads of the top level. The model rows come from the real-number model, whose parameters come from block runs of the same corner. The logic rows come from the phase generator's testbench in Icarus and from its routed layout.
+Every row of the specification and of the project is listed below at the four sign-off corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ss_hot (ss, 3.0 V, 125 C) and ff_cold (ff, 3.6 V, -40 C). The figures come from the whole run of `.ci/run` on a clean clone of commit 9fc74f5 on 2026-12-23, which ended SIGNOFF PASS with every row met. `make datasheet RUN=build/signoff/laurel` writes this table and the plots below from such a run. The Source column says where each figure comes from. A loop bench simulates the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, junction areas and the estimated wire loads of the top level. The model rows come from the real-number model, whose parameters come from block runs of the same corner. The logic rows come from the phase generator's testbench in Icarus and from its routed layout.
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|
+| function_typ | Vout - (1 + x) vs/2 at x = 0.4, typical corner (mV) | ±15 mV | -0.229 |  |  |  | schematic, drawn cells extracted |
+| function | Vout - (1 + x) vs/2 at x = 0.4 (mV) | ±15 mV | -0.229 | -0.262 | -1.35 | 0.0608 | schematic, drawn cells extracted |
+| offset | Output offset at x = 0 before any trim, across the mismatch run (mV) | ±6 mV | 0.571 to 0.907 |  |  |  | schematic, drawn cells extracted |
+| offset_drift | Change of the output offset at x = 0 from -40 to 125 C (mV) | <= 3 mV | 0.048 |  |  |  | schematic, drawn cells extracted |
+| inl | INL at seven points over x = -0.5 to 0.5, share of span vs/2 (%) | <= 0.1 % | 0.00967 | 0.0108 | 0.0152 | 0.0081 | schematic, drawn cells extracted |
+| sensitivity | Sensitivity error against vs/2, with all strays present (%) | ±1 % | -0.119 | -0.121 | -0.268 | -0.0714 | schematic, drawn cells extracted |
+| settling | Settling to 0.1 % of the step after x steps from 0 to 0.4 (us) | <= 100 us | 39.8 | 45.8 | 51.8 | 29.8 | schematic, drawn cells extracted |
+| overshoot | Overshoot after x steps from 0 to 0.4, share of the step (%) | <= 2 % | 0.000165 | 0.000263 | 0.000243 | 0.000409 | schematic, drawn cells extracted |
+| noise | Output noise from 10 Hz to 1 kHz, estimated from .noise and sampled kT/C (uV) | <= 50 uV | 29.4 | 25.3 | 34.7 | 25.8 | schematic, drawn cells extracted |
+| supply_current | Current from vs and vdd_logic together at 3.3 V, 27 C (uA) | <= 300 uA | 184 |  |  |  | schematic, drawn cells extracted |
+| buffer_stability | Phase margin of the output buffer in unity gain with its loads (deg) | >= 60 deg | 70.3 | 79.7 | 72.6 | 66.3 | schematic |
+| ota_stability | Phase margin of the OTA in its autozero loop with C3 (deg) | >= 60 deg | 86.8 | 86.9 | 86.9 | 86.7 | extracted layout |
+| startup | Time from reset release to Vout within 0.1 % of span of its final value, C4 starting at either rail (us) | <= 200 us | 52.4 | 58.4 | 62.4 | 44.4 | schematic, drawn cells extracted |
+| model_agreement | Model Vm minus transistor Vm at x = 0.4 (mV) | ±3 mV | -0.29 | -0.119 | 0.782 | -0.517 | model |
+| no_stiction | Balanced loop with the sensor mechanics sticks at x = 0.8 (1 = stuck) | <= 0 | 0 | 0 | 0 | 0 | model |
+| difference_sticks | Charge-difference readout with the same sensor sticks at x = 0.8 (1 = stuck) | >= 1 | 1 | 1 | 1 | 1 | model |
+| inl_wide, stretch | INL over x = -0.8 to 0.8 on the model, share of span (%) | <= 0.05 % | 0.01 | 0.00515 | 0.0434 | 0.0126 | model |
+| logic_bench | Failed checks of the phase generator's self-checking bench around the model | <= 0 | 0 |  |  |  | RTL on the kit's cell models |
+| logic_reset | Outputs of the phase generator that are unknown after reset | <= 0 | 0 |  |  |  | RTL on the kit's cell models |
+| logic_routing | Violations left after routing the phase generator | <= 0 | 0 |  |  |  | routed layout |
+| logic_slack_slow | Worst setup or hold slack of the phase generator at the slow corner, 5 % derate (ns) | >= 0 ns | 0.0497 |  |  |  | routed layout |
+| logic_slack_fast | Worst setup or hold slack of the phase generator at the fast corner, 5 % derate (ns) | >= 0 ns | 0.0198 |  |  |  | routed layout |
+| switch_gap | Smallest break-before-make gap at the switch gates, over every ordered pair of the edge table (ns) | >= 1 ns | 2.73 | 3.01 | 4.46 | 1.87 | schematic, drawn cells extracted |
+| switch_edge | Longest time from the first to the last switch-gate edge after one clock edge (ns) | <= 30 ns | 16.2 | 17.6 | 25.8 | 11.2 | schematic, drawn cells extracted |
+| switch_pulse | Shortest pulse on any switch gate, so no gate glitches (ns) | >= 400 ns | 486 | 485 | 477 | 490 | schematic, drawn cells extracted |
+| switch_overlap | Longest time for which two of SZ, SP and SH are on together (ns) | <= 0 ns | 0 | 0 | 0 | 0 | schematic, drawn cells extracted |
+| loop_gain_strays | Loop gain per sample at x = 0.4 with the strays at maximum, the lowest k | >= 0.2 | 0.348 | 0.337 | 0.247 | 0.418 | schematic, drawn cells extracted |
+| loop_gain_bare | Loop gain per sample at x = 0.4 with no strays, the highest k | <= 0.95 | 0.642 | 0.604 | 0.422 | 0.767 | schematic, drawn cells extracted |
+| rail_excess | Largest excursion of any node of the switch network beyond vs or vss (V) | <= 0.1 V | 0.0535 | 0.0687 | 0.0355 | 0.0554 | schematic, drawn cells extracted |
+| reset_field | Largest pad-to-Vout voltage with rst_n low and the clock stopped low, stopped high, or absent at power-up (V) | <= 0.05 V | 0 | 0 | 1e-06 | 0 | schematic, drawn cells extracted |
+| buffer_recovery | Time for the buffer's output to come back within 0.1 mV of its final value after a 4 pC pad kick into 40 pF (ns) | <= 800 ns | 326 | 386 | 436 | 240 | schematic |
+| ota_output_error | OTA input-referred error as its output moves over 0.2 to 0.8 of vs (mV) | <= 0.15 mV | 0.08 | 0.061 | 0.072 | 0.123 | extracted layout |
 <!-- end of results table -->
 
-The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure adds the OTA's and buffer's noise from .noise to the sampled kT/C noise of the switched capacitors.
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure combines two .noise runs of the OTA, one in autozero and one integrating onto C4, with the kT/C noise of each sampling capacitor. The buffer is inside the loop and is not in that estimate.
 
 ## Curves
 
@@ -76,6 +110,8 @@ The noise is an estimate. ngspice has no periodic noise analysis and its devices
 ![Step response at the slowest corner](img/step.png)
 
 ![Mass position in the stiction test](img/stiction.png)
+
+The stiction test takes the mass to x = 0.8 with an acceleration and then removes it. The balanced loop lets the mass return at every corner, while the charge-difference readout with vs/2 across each gap holds it at the stop. With the clock stopped at x = 0.4 and the acceleration then raised to x = 0.8, the mass returns at every corner, because the clock-loss timer forces sub-phase a and the gaps lose their charge. With the timer disabled in the same model run, the mass stays at the stop.
 
 ## Layout
 
@@ -87,9 +123,8 @@ The OTA and the switch network are drawn in Magic, each cell with its own DRC, L
 
 ## Open items
 
-These figures are not met, and each stays in the open list of the project with its best figure:
+Every row above is met. These parts of the design stay open, each in the open list of the project with its best figure:
 
-- inl_wide (stretch row): 0.078 % at ss_hot against 0.05 %. The OTA's input error grows to -0.74 mV at 0.9 of vs there, so Vout at x = 0.8 ends 2.0 mV low.
-- Hold from the end of a to the end of p: Vout moves by up to 33 uV at ss_hot and 21.2 uV at ff_cold, against 20 uV.
-- Clock loss at ff_cold with the clock stopped high in sub-phase c: ngspice stops with a time step too small at 11.25 us as the timer latches, so that case has no figure. The timer acts after 6.45 us at ss_hot and 4.27 us in the other two cases at ff_cold.
+- Hold from the end of a to the end of p. Vout moves by up to 33 uV at ss_hot and 21.2 uV at ff_cold, against the 20 uV that the design review sets for it (case T1).
+- Clock loss at ff_cold with the clock stopped high in sub-phase c. ngspice stops with a time step too small at 11.25 us as the timer latches, so that case has no figure. The timer acts after 6.45 us at ss_hot and after 4.27 us in the other two cases at ff_cold.
 - The electrostatic self-test is not built.

@@ -9,7 +9,7 @@ The model of the sampled loop is `laurel_loop` (inputs `a`, `b` as the phase gen
 | difference_readout | difference_readout.sv | x in; charge_a, charge_b (C) out, with vs/2 across each gap |
 | model_tb | model_tb.sv | testbench of the model bench, cases chosen by +test= |
 
-`laurel_loop` reads its parameters at time zero from the file named by `+parameters=PATH` (default model_parameters.txt), which model/parameters.py writes from the block runs of one corner. It steps every 5 ns, half a step after each multiple of 5 ns, so you can change `a`, `b` and `x` on whole nanoseconds without a race.
+`laurel_loop` reads its parameters at time zero from the file named by `+parameters=PATH` (default model_parameters.txt), which model/parameters.py writes from the block runs of one corner, and in which a line that begins with # is a comment. The phase generator's testbench runs it on tests/cases/model_parameters_tt.txt, a copy of the tt file of a whole run. It steps every 5 ns, half a step after each multiple of 5 ns, so you can change `a`, `b` and `x` on whole nanoseconds without a race.
 
 Run the whole bench at one corner with `signoff sim signoff/laurel.toml model --corner tt`. The model alone, on a parameter file you already have, runs with
 

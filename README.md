@@ -73,7 +73,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 ## Results
 
-The datasheet (doc/datasheet.md) lists every row at every corner from the whole run of `.ci/run` on a clean clone of commit 9fc74f5 on 2026-12-23, which ended SIGNOFF PASS for signoff/laurel.toml (31 of 31 rows met, the three planted faults of that configuration caught) and for each of the 14 drawn cells. `make datasheet RUN=build/signoff/laurel` writes its table and plots from such a run.
+The Laurel-Balance datasheet lists every row at every corner from the whole run of `.ci/run` on a clean clone of commit 9fc74f5 on 2026-12-23, which ended SIGNOFF PASS for signoff/laurel.toml (31 of 31 rows met, the three planted faults of that configuration caught) and for each of the 14 drawn cells. `make datasheet RUN=build/signoff/laurel` writes its table and plots from such a run.
 
 The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
 
@@ -243,7 +243,7 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice, OpenROAD wi
 | `make flow` | synthesises the phase generator, places, routes and times it with ORFS, and prints route_violations, slack_slow_ns and slack_fast_ns |
 | `make check` | the same build, the unit tests of the bench scripts, then `signoff run signoff/laurel.toml` over every corner; .ci/run calls it |
 | `make plots RUN=build/signoff/laurel` | draws doc/img/transfer.png, step.png and stiction.png from the tables of a whole run; RUN_NAME names the run when its folder holds no commit |
-| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the runs outside CI in doc/runs.md (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
+| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the Runs outside CI (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
 | `signoff sim signoff/crossings.toml BENCH --corner CORNER` | one block bench or the loop at a corner that crosses the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), which no row uses |
 
 The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here, and signoff/cells.toml, the list of cells that it shares with signoff/crossings.toml. Rows of this project (the switch timing, rail excess, loop gain, reset_field, buffer_recovery and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. The plots therefore read small tables that the benches write on purpose: step_response.csv from the step bench (Vout at the end of every sub-phase i and its distance from the final value) and, from the model bench, model_transfer.csv and one trace for each stiction case. `make check` writes the commit into the run folder, and every plot names it in its footer. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.

@@ -125,6 +125,6 @@ The OTA and the switch network are drawn in Magic, each cell with its own DRC, L
 
 Every row above is met. These parts of the design stay open, each in the open list of the project with its best figure:
 
-- Hold from the end of a to the end of p. Vout moves by up to 33 uV at ss_hot and 21.2 uV at ff_cold, against the 20 uV that the design review sets for it (case T1).
+- Hold from the end of a to the end of p. Vout moves by up to 33 uV at ss_hot and 22 uV at ff_cold, against the 20 uV that the design review sets for it (case T1), in runs of the loop outside CI on commit 9755ecb with the drawn cells extracted. The move is a step at the a to p edge, the same in every sample.
 - Clock loss at ff_cold with the clock stopped high in sub-phase c. ngspice stops with a time step too small at 11.25 us as the timer latches, so that case has no figure. The timer acts after 6.45 us at ss_hot and after 4.27 us in the other two cases at ff_cold.
 - The electrostatic self-test is not built.

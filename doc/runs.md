@@ -22,6 +22,13 @@ Cc samples Vout when SR opens at the end of sub-phase p, 985 ns after the pad ki
 | `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -8 uV | 5.8 uV | 33 uV, missed |
 | `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | 0 uV | -21.2 uV, missed | 21 uV, missed |
 
+After the OTA's cascode bias diode was widened (Design failures, Model), both runs were made again on commit 9755ecb after `make all`:
+
+| Command | Corner | Case 1 | Case 2 | Case 3 |
+|---|---|---|---|---|
+| `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -7 uV | 6.1 uV | 33 uV, missed |
+| `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | 0 uV | -21.2 uV, missed | 22 uV, missed |
+
 Vout has recovered from the pad kick by the end of a in every case (it moves by less than 1 uV over the last 50 ns of a). The difference is a step at the a to p edge, where O goes from M to Vout and couples into H, and at ss_hot a further shift of Vout against H once SP loads it with the OTA's output current. Both are the same in every sample. The three layouts tried and their figures are in Design failures (Layout, H stepped at the a to p edge).
 
 ## Both ends of the stretch range

@@ -172,7 +172,7 @@ def main():
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.path.exists(os.environ[name]):
                 raise BenchError(f"{name} names no file")
-    except (KeyError, ValueError) as error:
+    except (KeyError, ValueError, BenchError) as error:
         progress(f"the signoff environment is incomplete: {error}")
         return 1
     try:

@@ -235,7 +235,7 @@ The figures come from `signoff sim signoff/laurel.toml phasegen_flow` on commit 
 
 ## Using it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice, OpenROAD with ORFS under $FLOW_HOME (by default /opt/orfs/flow) and the sign-off command `signoff`, which the project relies on for every verdict and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice, Icarus Verilog, Magic, the Python packages klayout and matplotlib, OpenROAD with ORFS under $FLOW_HOME (by default /opt/orfs/flow) and the sign-off command `signoff`, which the project relies on for every verdict and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending.
 
 | Command | What it does |
 |---|---|

@@ -124,6 +124,8 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Testbench hung on the planted latch fault.** With the B latch clocked by clk, both latches of the phase generator are open while clk is high, and in zero-delay Icarus the count oscillates without time passing. The bench first watched only a and b, and even after it called $finish vvp kept running, because $finish waits for the time step to end. The guard now watches every latch node, counts changes within one time step, and forces the latch nodes before it stops the run, so the fault ends in about a second with failures = 1. The same patch later failed to apply in a CI run, because a comment in its context lines had been corrected, so it was rebuilt against the present source.
 
+**Times of the testbench's failures in the wrong unit.** The bench printed the time of a failure with %0t and the word ns, but %0t prints in the precision of the time scale, which is 1 ps, so the planted latch fault was reported at 2500000 ns rather than 2.5 us. The bench now sets $timeformat to ns at the start and prints the unit with it.
+
 ## Model
 
 **VR held still while N moved.** With trial parameters the first model read Vout 14.6 mV high at x = 0.4 and 1 % of gain error. When z closes, the stray charge of the pads pulls Vout down by about 57 mV, and the buffer brings it back while zc and zr are on. The model had VR follow only its divider, so the step that N takes back up with Vout never reached VR through Cc, and each autozero saw VR about 8 mV low against the VR that P sampled at the end of p. VR now moves by Cc/(C_VR + Cc + C_P) of every step of N while zc and zr are both on, and the error at x = 0.4 fell to -0.3 mV.

@@ -28,24 +28,24 @@ def progress(message):
     print(f"results_table: {message}", file=sys.stderr)
 
 
-def spec_rows(configuration):
-    """Every [[spec]] row of a configuration and the files it includes, in order."""
+def configuration_files(configuration):
+    """A configuration and every file that it includes, in the order signoff reads them."""
     with open(configuration, "rb") as handle:
         data = tomllib.load(handle)
-    rows = []
+    files = []
     for included in data.get("include", []):
-        rows += spec_rows(os.path.join(ROOT, included))
-    return rows + data.get("spec", [])
+        files += configuration_files(os.path.join(ROOT, included))
+    return files + [data]
+
+
+def spec_rows(configuration):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    return [row for data in configuration_files(configuration) for row in data.get("spec", [])]
 
 
 def schematic_cells(configuration):
     """Cells that a configuration and its includes leave as schematics."""
-    with open(configuration, "rb") as handle:
-        data = tomllib.load(handle)
-    cells = set(data.get("library", {}).get("cells", []))
-    for included in data.get("include", []):
-        cells |= schematic_cells(os.path.join(ROOT, included))
-    return cells
+    return {cell for data in configuration_files(configuration) for cell in data.get("library", {}).get("cells", [])}
 
 
 def read_values(path):

@@ -146,6 +146,8 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 The OTA, the nine switches, both level shifters, the pad driver, the switch driver, the seven decode, interlock and sense gates and the clock-loss timer are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). The procedures that the scripts share, such as painting on the 5 nm grid, placing a kit device by the centre of its diffusion, labelling the ports and writing the GDS, are kept in layout/draw.tcl, which every script sources first. Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The buffer and the caps are still simulated from their schematics.
 
+The sizes, areas and rows on each cell alone come from the cell configurations in the whole run of `.ci/run` on a clean clone of commit f7f457f, on the extracted layout. The extracted wiring was read from the extractions before the OTA's cascode bias diode was widened and was not read again.
+
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
 | ota | 55.9 x 78.5 um | 4391 um² | 339 fF, about 100 fF of it the resistor bodies | output error at most 0.15 mV, 0.123 mV worst (ff_cold) |
@@ -201,7 +203,7 @@ The pictures are made from the GDS by layout/picture.py (`make pictures`). The G
 
 ## Phase generator testbench
 
-logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The count also drives the loop model of model/laurel_loop.sv, with the parameters of the tt corner in tests/cases/model_parameters_tt.txt, which the model bench wrote in the whole run of .ci/run on commit 9fc74f5 and which are committed with a note of that run. x steps to 0.4, -0.8, 0.8 and 0, and after 0.1 ms at each the bench checks Vout at the end of i in three samples against (1 + x)·vs/2 within 2 mV. The model ends within 0.9 mV of it. With A and B swapped at the model's input, so that it sees the sub-phases as c, p, a, i, it ends 7 to 8 mV off and the bench reports 9 failures (a run by hand on a copy). `python3 scripts/phasegen_tb.py`, the command of the bench, gave 978 checks, no failure and no unknown output, in under 2 s. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
+logic/phasegen_tb.sv runs the phase generator in Icarus on the kit's own models of its three cell types, which scripts/phasegen_tb.py takes from the kit's Verilog library (Icarus cannot read the library whole). It checks the Gray count at every clock edge (A takes not B on a rising edge, B takes A on a falling edge), asserts and releases rst_n in each of the four sub-phases and checks that sub-phase a lasts until the falling edge after the first rising edge, and stops the clock high and low with rst_n asserted while it is stopped. It prints checks, failures and reset_unknowns, the outputs still unknown 10 ns after power-up with rst_n low. A count that oscillates with no time passing is reported as a failure. The count also drives the loop model of model/laurel_loop.sv, with the parameters of the tt corner in tests/cases/model_parameters_tt.txt, which the model bench wrote in the whole run of .ci/run on commit 9fc74f5 and which are committed with a note of that run. x steps to 0.4, -0.8, 0.8 and 0, and after 0.1 ms at each the bench checks Vout at the end of i in three samples against (1 + x)·vs/2 within 2 mV. The model ends within 0.9 mV of it. With A and B swapped at the model's input, so that it sees the sub-phases as c, p, a, i, it ends 7 to 8 mV off and the bench reports 9 failures (a run by hand on a copy). `python3 scripts/phasegen_tb.py`, the command of the bench, gave 978 checks, no failure and no unknown output, in under 2 s on commit f7f457f, and the CI run of that commit met logic_bench and logic_reset with it. The planted fault tests/faults/phasegen_b_latch_clock.patch clocks the B latch with clk instead of clk_n, and the bench reports the latches oscillating at the first rising edge after reset.
 
 ## Phase generator flow
 

@@ -123,7 +123,7 @@ At ss_hot the wide INL comes closest to the stretch row. The OTA's input error i
 
 ## Simulation rate and CI time
 
-The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
+The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. With the OTA's cascode bias diode widened, the same run alone on commit db6d305 cost 2.86 s per us. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
 
 The clean-clone run of `.ci/run` on commit 9fc74f5 took 31.0 minutes on 8 cores and used 202 minutes of CPU (user time of the run and its children), the model bench and its fault included. On 2 cores the same work takes about 101 minutes, estimated from that CPU time and not measured on 2 cores, which is inside the 120 minutes allowed. With every bench running at once, the loop benches of that run cost 3.14 to 3.38 s of CPU per us, against 2.76 s alone.
 

@@ -20,7 +20,7 @@ SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen saves layout pictures loop flow test check plots datasheet clean
+.PHONY: all netlists phasegen saves layout pictures loop crossings flow test check plots datasheet clean
 all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
@@ -35,11 +35,11 @@ build/cells/%.spice: cells/%.sch
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/cells/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
 
-# List the nets of the switch network that the transient benches save
+# List the nets of the IP that the transient benches save
 saves: build/saves.spice
 
-build/saves.spice: $(NETLISTS) spice/switches.spice spice/laurel.spice scripts/figures.py
-	$(PYTHON) scripts/figures.py saves $(NETLISTS) > $@
+build/saves.spice: $(NETLISTS) build/cells/phasegen.spice spice/switches.spice spice/laurel.spice scripts/figures.py
+	$(PYTHON) scripts/figures.py saves $(NETLISTS) build/cells/phasegen.spice > $@
 
 # Draw a leaf cell with its Magic script
 layout: $(LAYOUTS)
@@ -81,6 +81,11 @@ flow: phasegen
 # Run the loop at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# Run each block's shortest bench and the loop at the crossings of the ranges,
+# outside CI (Runs outside CI)
+crossings: all
+	signoff run runs/crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -13,8 +13,9 @@ rsupply vs_source vs 1
 vlogic vl_source 0 pwl(0 0 {logic_on} 0 {logic_on + 1u} {vdd_logic} {logic_off} {vdd_logic} {logic_off + 0.1u} 0)
 rlogic vl_source vdd_logic 1
 
-* bias current drawn out of ibias, ramped with the supply
-ibias ibias 0 pwl(0 0 1u 10u)
+* bias current drawn out of ibias, ramped with the supply or late (bias_on)
+.param bias_on=0
+ibias ibias 0 pwl(0 0 {bias_on} 0 {bias_on + 1u} 10u)
 rbias ibias 0 10meg
 
 * sensor with its strays, driven by the displacement node x

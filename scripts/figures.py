@@ -31,14 +31,19 @@ SETTLE_BAND = 1e-3
 STEP_COLUMNS = ("strays", "time_us", "vout_v", "error_mv")
 GAIN_REGION = (3e-3, 0.3)
 
-# switch network
+# switch network and the rest of the IP
 TOP_INSTANCE = "xdut vs 0 vdd_logic ibias clk rst_n pad_a pad_b pad_c vout laurel"
-SWITCH_INSTANCE = "xsw"
 SWITCH_PATH = "xdut.xsw"
+# blocks whose largest device voltage is printed on its own
+BLOCKS = {"xdut.xlogic": "logic", "xdut.xsw": "switches", "xdut.xota": "ota", "xdut.xbuf": "buffer"}
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 GROUND = {"0", "gnd", "vss"}
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos",
                "rhigh", "rppd", "rsil", "cap_cmim", "cparasitic"}
 GATE_NETS = ("z", "zc", "zr", "za", "zp", "s", "si")
+# PMOS gate net of each switch, one driver stage ahead of its NMOS gate net
+COMPLEMENTS = {net: f"{net}b" for net in GATE_NETS}
 SUB_PHASES = ("a", "p", "c", "i")
 SWITCHES_ON = {
     "a": {"z", "zc", "zr", "za"},
@@ -331,6 +336,17 @@ def above_intervals(time, values, supply):
     return list(zip(ups, downs))
 
 
+def union_intervals(lists):
+    """Sorted, non-overlapping union of several lists of (start, stop)."""
+    merged = []
+    for start, stop in sorted(interval for intervals in lists for interval in intervals):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    return merged
+
+
 def longest_overlap(first, second):
     longest, one, two = 0.0, 0, 0
     while one < len(first) and two < len(second):
@@ -368,27 +384,30 @@ def transition(edges, clock, origin=FIRST_SAMPLE):
 def gate_timing(time, gates, supply, start=TIMING_FROM, origin=FIRST_SAMPLE):
     """Break-before-make gaps, transition spans, shortest pulse and largest overlaps from `start` on.
 
-    Transitions are timed from the first clock edge after `origin`, the start of
-    a sub-phase a, that is not before `start`.
+    Each switch has a list of gate waveforms, each high while it turns the
+    switch on (the NMOS gate net, and vs less the PMOS gate net). A switch is
+    on while any of them is, and off once all of them are. Transitions are
+    timed from the first clock edge after `origin`, the start of a sub-phase a,
+    that is not before `start`.
     """
     keep = time >= start
     if keep.sum() < 2:
         raise BenchError(f"the run ends before {start * 1e6:g} us")
     time, supply = time[keep], supply[keep]
-    gates = {net: values[keep] for net, values in gates.items()}
+    gates = {net: [values[keep] for values in waves] for net, waves in gates.items()}
 
     # find pulses and overlaps
-    pulses = [width for net in GATE_NETS for width in pulse_widths(time, gates[net], supply)]
+    pulses = [width for net in GATE_NETS for values in gates[net] for width in pulse_widths(time, values, supply)]
     if not pulses:
         raise BenchError("no complete pulse on any gate net")
-    intervals = {net: above_intervals(time, gates[net], supply) for net in OVERLAP_NETS}
+    intervals = {net: union_intervals([above_intervals(time, values, supply) for values in gates[net]])
+                 for net in OVERLAP_NETS + PAD_PAIR}
     overlap = max(longest_overlap(intervals[first], intervals[second])
                   for index, first in enumerate(OVERLAP_NETS) for second in OVERLAP_NETS[index + 1:])
-    pads = [above_intervals(time, gates[net], supply) for net in PAD_PAIR]
-    pad_overlap = longest_overlap(*pads)
+    pad_overlap = longest_overlap(*(intervals[net] for net in PAD_PAIR))
 
     # time each transition
-    edges = {net: gate_edges(time, gates[net], supply) for net in GATE_NETS}
+    edges = {net: [edge for values in gates[net] for edge in gate_edges(time, values, supply)] for net in GATE_NETS}
     first = origin + HALF_PERIOD * max(1, math.ceil((start - origin) / HALF_PERIOD - 1e-6))
     count = int(math.floor((time[-1] - first) / HALF_PERIOD + 1e-6))
     if count < 1:
@@ -426,7 +445,12 @@ def spice_lines(path):
     lines = []
     with open(path) as handle:
         for raw in handle:
-            line = re.split(r"\s[$;]", raw.rstrip("\n"), maxsplit=1)[0].strip().lower()
+            line = re.split(r"\s[$;]", raw.rstrip("\n"), maxsplit=1)[0].strip()
+            # keep the case of an included path
+            if re.match(r"\.include\s", line, re.IGNORECASE):
+                lines.append(".include " + line.split(None, 1)[1].strip().strip("'\""))
+                continue
+            line = line.lower()
             if not line or line.startswith("*"):
                 continue
             if line.startswith("+"):
@@ -442,10 +466,19 @@ def spice_lines(path):
 def read_subckts(paths):
     """Subcircuits of several files as name -> (ports, element lines)."""
     subckts, current = {}, None
-    for path in paths:
+    pending, seen = list(paths), set()
+    while pending:
+        path = pending.pop(0)
+        if os.path.abspath(path) in seen:
+            continue
+        seen.add(os.path.abspath(path))
         for line in spice_lines(path):
             words = line.split()
-            if words[0] == ".subckt":
+            if words[0] == ".include":
+                included = line.split(None, 1)[1]
+                pending.append(included if os.path.isabs(included)
+                               else os.path.join(os.path.dirname(path), included))
+            elif words[0] == ".subckt":
                 if len(words) < 2:
                     raise BenchError(f"{path}: .subckt without a name")
                 ports = []
@@ -478,7 +511,8 @@ def element_terminals(words):
         return words[1:3], None
     if letter == "m":
         return words[1:5], None
-    if letter in "vibefghk":
+    # sources, controlled sources and XSPICE models hold no device to scan
+    if letter in "vibefghka":
         return [], None
     raise BenchError(f"cannot tell the terminals of {words[0]}")
 
@@ -514,30 +548,19 @@ def flatten(subckts, model, path, nets, devices):
     return devices
 
 
-def switch_devices(folder, root=None, cell_paths=None):
-    """Devices under xdut.xsw with the nets of their terminals, named as ngspice names them."""
+def ip_devices(folder, root=None, cell_paths=None):
+    """Every device under xdut with the nets of its terminals, named as ngspice names them."""
     root = root or PROJECT_ROOT
     cell_paths = cell_paths or [os.path.join(folder, "cells.spice")]
     subckts = read_subckts(list(cell_paths) + [os.path.join(root, "spice", "switches.spice"),
-                                               os.path.join(root, "spice", "laurel.spice")])
+                                               os.path.join(root, "spice", "laurel.spice")]
+                           + ([KIT_CELLS] if os.path.exists(KIT_CELLS) else []))
     top = TOP_INSTANCE.split()
     top_nets = ["0" if node in GROUND else node for node in top[1:-1]]
-    model = top[-1]
-    if model not in subckts:
-        raise BenchError(f"no subcircuit {model}")
-    ports, elements = subckts[model]
-    if len(ports) != len(top_nets):
-        raise BenchError(f"{top[0]} has {len(top_nets)} nodes where {model} has {len(ports)} ports")
-    mapping = dict(zip(ports, top_nets))
-    for words in elements:
-        if words[0] == SWITCH_INSTANCE:
-            nodes, inner = element_terminals(words)
-            nets = [local_net(mapping, top[0], node) for node in nodes]
-            devices = flatten(subckts, inner, f"{top[0]}.{SWITCH_INSTANCE}", nets, [])
-            if not devices:
-                raise BenchError(f"{SWITCH_PATH} holds no device")
-            return devices
-    raise BenchError(f"{model} has no instance {SWITCH_INSTANCE}")
+    devices = flatten(subckts, top[-1], top[0], top_nets, [])
+    if not any(name.startswith(SWITCH_PATH + ".") for name, _ in devices):
+        raise BenchError(f"{SWITCH_PATH} holds no device")
+    return devices
 
 
 def saved_nets(root=None):
@@ -567,13 +590,15 @@ def device_stress(time, vectors, devices):
     """Largest terminal-pair voltage of any device, and largest excursion of a switch-network node beyond the rails."""
     length = len(time)
     supply = node_voltage(vectors, "vs", length)
-    worst = (-math.inf, None, None)
+    worst = {key: (-math.inf, None, None) for key in ["vmax"] + list(BLOCKS.values())}
     for name, nets in devices:
         stack = np.vstack([node_voltage(vectors, net, length) for net in sorted(set(nets))])
         spread = stack.max(axis=0) - stack.min(axis=0)
         index = int(np.argmax(spread))
-        if spread[index] > worst[0]:
-            worst = (float(spread[index]), name, float(time[index]))
+        found = (float(spread[index]), name, float(time[index]))
+        for key in ["vmax"] + [block for path, block in BLOCKS.items() if name.startswith(path + ".")]:
+            if found[0] > worst[key][0]:
+                worst[key] = found
 
     excess = (-math.inf, None, None)
     nodes = sorted({net for _, nets in devices for net in nets if net.startswith(SWITCH_PATH + ".")})
@@ -585,11 +610,15 @@ def device_stress(time, vectors, devices):
             excess = (float(beyond[index]), node, float(time[index]))
     if excess[1] is None:
         raise BenchError(f"no node under {SWITCH_PATH}")
-    return {"vmax": worst, "excess": excess}
+    stress = {key: entry for key, entry in worst.items() if entry[1] is not None}
+    stress["excess"] = excess
+    return stress
 
 
 def merge_stress(stresses):
-    return {key: max((stress[key] for stress in stresses), key=lambda entry: entry[0]) for key in ("vmax", "excess")}
+    keys = set(stresses[0]).union(*stresses[1:])
+    return {key: max((stress[key] for stress in stresses if key in stress), key=lambda entry: entry[0])
+            for key in sorted(keys)}
 
 
 # one transient run
@@ -598,7 +627,9 @@ def summarize_run(path, devices, sampled, window=(TIMING_FROM, FIRST_SAMPLE)):
     time, vectors = read_raw(path)
     progress(f"{os.path.basename(path)}: {len(vectors)} vectors, {len(time)} points to {time[-1] * 1e6:.2f} us")
     supply = node_voltage(vectors, "vs", len(time))
-    gates = {net: node_voltage(vectors, f"{SWITCH_PATH}.{net}", len(time)) for net in GATE_NETS}
+    gates = {net: [node_voltage(vectors, f"{SWITCH_PATH}.{net}", len(time)),
+                   supply - node_voltage(vectors, f"{SWITCH_PATH}.{COMPLEMENTS[net]}", len(time))]
+             for net in GATE_NETS}
     return {
         "end": float(time[-1]),
         "samples": end_of_i_samples(time, vectors) if sampled else None,
@@ -644,6 +675,9 @@ def transient_figures(bench, runs, folder):
     excess, node, when = stress["excess"]
     progress(f"largest rail excess {excess:.3f} V at {node} at {when * 1e6:.3f} us")
     figures["vmax_device_v"] = voltage
+    for block in BLOCKS.values():
+        if block in stress:
+            figures[f"vmax_{block}_v"] = stress[block][0]
     figures["rail_excess_v"] = excess
 
     last = bench["runs"][-1][0]
@@ -938,8 +972,8 @@ def bench_figures(name, folder, root=None):
     if "post" in bench:
         return bench["post"](folder)
     check_finished(os.path.join(folder, "run.log"))
-    devices = without_extracted_nets(switch_devices(folder, root), saved_nets(root))
-    progress(f"{len(devices)} devices under {SWITCH_PATH}")
+    devices = without_extracted_nets(ip_devices(folder, root), saved_nets(root))
+    progress(f"{len(devices)} devices under xdut")
     windows = bench.get("windows", {})
     runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), devices, x is not None,
                                windows.get(run, (TIMING_FROM, FIRST_SAMPLE)))
@@ -967,8 +1001,8 @@ def remove_raw_files(name, folder):
 
 
 def save_lines(cell_paths, root=None):
-    """A .save line for every net of the switch network, for the transient benches."""
-    nets = sorted({net for _, nets in switch_devices(None, root, cell_paths) for net in nets if net != "0"})
+    """A .save line for every net of the IP, for the transient benches."""
+    nets = sorted({net for _, nets in ip_devices(None, root, cell_paths) for net in nets if net != "0"})
     extra = [net for net in ("vdd_logic", "xdut.h", "xdut.m", "xdut.p", "xdut.o") if net not in nets]
     return [f".save v({net})" for net in nets + extra]
 

@@ -73,7 +73,12 @@ def timing(changes=None, end=8.0e-6, extra=None):
     for net, added in (extra or {}).items():
         add_points(points, net, added)
     time, gates, supply = sampled(points, end)
-    return figures.gate_timing(time, gates, supply)
+    return figures.gate_timing(time, nmos_only(gates), supply)
+
+
+def nmos_only(gates):
+    """Each switch driven by its NMOS gate net alone."""
+    return {net: [values] for net, values in gates.items()}
 
 
 # raw files
@@ -430,13 +435,52 @@ def test_overlap_of_the_pad_switch_pairs():
     assert found["overlap"] == 0
 
 
+def test_the_pmos_gate_net_counts_for_gaps_and_overlaps():
+    end = 8.0e-6
+    nmos_points = gate_points(end)
+    # the PMOS gate of s turns on 4 ns early at 5 us, before z is off
+    pmos_points = gate_points(end, {5000: {("s", "rise"): 15.5}})
+    grid = sorted({0.0, end} | {when for points in (nmos_points, pmos_points) for net in points.values()
+                                for when, _ in net if when <= end})
+    time = np.array(grid)
+    supply = np.full(len(time), VS)
+
+    def levels(points, net):
+        pairs = points[net] + [(end + 1e-6, points[net][-1][1])]
+        return np.interp(time, [when for when, _ in pairs], [level for _, level in pairs]) * supply
+
+    both = {net: [levels(nmos_points, net), levels(pmos_points, net)] for net in figures.GATE_NETS}
+    found = figures.gate_timing(time, both, supply)
+    assert found["gaps"]["z_fall_s_rise"] == pytest.approx(1.5e-9, abs=1e-14)
+    alone = figures.gate_timing(time, {net: [levels(nmos_points, net)] for net in figures.GATE_NETS}, supply)
+    assert alone["gaps"]["z_fall_s_rise"] == pytest.approx(5.5e-9, abs=1e-14)
+
+    # the PMOS gate of zp still on 3 ns into i overlaps si
+    pmos_points = gate_points(end, {5500: {("zp", "fall"): 12.5}})
+    grid = sorted({0.0, end} | {when for points in (nmos_points, pmos_points) for net in points.values()
+                                for when, _ in net if when <= end})
+    time = np.array(grid)
+    supply = np.full(len(time), VS)
+    both = {net: [levels(nmos_points, net), levels(pmos_points, net)] for net in figures.GATE_NETS}
+    found = figures.gate_timing(time, both, supply)
+    # zp stays above 10 % until 14.75 ns, si is above 10 % from 10.75 ns
+    assert found["overlap"] == pytest.approx(4e-9, abs=1e-14)
+    assert found["gaps"]["zp_fall_si_rise"] == pytest.approx(-4e-9, abs=1e-14)
+
+
+def test_union_of_intervals():
+    assert figures.union_intervals([[(0, 2), (5, 6)], [(1, 3), (6, 7)], []]) == [(0, 3), (5, 7)]
+    assert figures.union_intervals([[(4, 5)], [(0, 1)]]) == [(0, 1), (4, 5)]
+
+
 def released(delay, end=9.0e-6, extra=None):
     """The nominal sequence with its first a moved from 2 us to 2 us + delay, held in a before."""
     points = {net: [(0.0, pairs[0][1])] + [(when + delay, level) for when, level in pairs]
               for net, pairs in gate_points(end - delay).items()}
     for net, added in (extra or {}).items():
         add_points(points, net, added)
-    return sampled(points, end)
+    time, gates, supply = sampled(points, end)
+    return time, nmos_only(gates), supply
 
 
 def test_timing_after_a_late_release():
@@ -471,6 +515,9 @@ XMP out in vs vs sg13_hv_pmos w=1u
 + l=0.4u ng=1 m=1
 XMN out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .ends
+.subckt other vs vss in out
+XMO out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+.ends
 """
 SWITCHES = """* switches
 .subckt switches vs vss n out en
@@ -492,7 +539,7 @@ def netlists(tmp_path, cells=CELLS, switches=SWITCHES, laurel=LAUREL):
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "spice" / "switches.spice").write_text(switches)
     (tmp_path / "spice" / "laurel.spice").write_text(laurel)
-    return figures.switch_devices(str(tmp_path), str(tmp_path))
+    return figures.ip_devices(str(tmp_path), str(tmp_path))
 
 
 def test_flattened_devices_reach_the_top_nets(tmp_path):
@@ -503,7 +550,23 @@ def test_flattened_devices_reach_the_top_nets(tmp_path):
         "xdut.xsw.xdrive.xmp": ["xdut.xsw.inner", "clk", "vs", "vs"],
         "xdut.xsw.xdrive.xmn": ["xdut.xsw.inner", "clk", "0", "0"],
         "xdut.xsw.r1": ["xdut.xsw.inner", "vout"],
+        "xdut.xota.xmo": ["vout", "pad_c", "0", "0"],
     }
+
+
+def test_included_cells_and_digital_models(tmp_path):
+    # the drive cell from a file that cells.spice includes, and an XSPICE gate beside it
+    drive = CELLS[CELLS.index(".subckt drive"):CELLS.index(".subckt other")]
+    (tmp_path / "Logic").mkdir()
+    (tmp_path / "Logic" / "drive.spice").write_text(drive)
+    cells = CELLS.replace(drive, "").replace("* leaf cells", f'* leaf cells\n.include "{tmp_path}/Logic/drive.spice"')
+    switches = SWITCHES.replace("r1 inner out 1k", "r1 inner out 1k\nagate [en] [late] delayed")
+    devices = dict(netlists(tmp_path, cells=cells, switches=switches))
+    assert devices["xdut.xsw.xdrive.xmn"] == ["xdut.xsw.inner", "clk", "0", "0"]
+    assert not any(".agate" in name for name in devices)
+    (tmp_path / "Logic" / "drive.spice").unlink()
+    with pytest.raises(BenchError):
+        netlists(tmp_path, cells=cells)
 
 
 def test_device_voltage_follows_the_port_mapping(tmp_path):
@@ -514,6 +577,10 @@ def test_device_voltage_follows_the_port_mapping(tmp_path):
     found = figures.device_stress(time, vectors, devices)
     # pad_c to vs, 3.7 V; with a and b of pair swapped the largest would be 3.6 V on r1
     assert found["vmax"] == (pytest.approx(3.7), "xdut.xsw.xpair.xc1", 1e-6)
+    assert found["switches"] == found["vmax"]
+    # the OTA's own worst, vout against ground at 2 us
+    assert found["ota"] == (pytest.approx(3.4), "xdut.xota.xmo", 2e-6)
+    assert "buffer" not in found
     assert found["excess"] == (pytest.approx(0.2), "xdut.xsw.inner", 2e-6)
     vectors["xdut.xsw.inner"] = np.array([1.0, 3.6, -0.2])
     assert figures.device_stress(time, vectors, devices)["excess"] == (pytest.approx(0.3), "xdut.xsw.inner", 1e-6)
@@ -533,6 +600,11 @@ def test_stress_of_several_runs_takes_the_worst_in_either_order():
     two = {"vmax": (3.6, "x2", 3e-6), "excess": (-0.2, "n2", 4e-6)}
     for order in ((one, two), (two, one)):
         assert figures.merge_stress(list(order)) == {"vmax": (3.6, "x2", 3e-6), "excess": (0.1, "n1", 2e-6)}
+    one["ota"], two["ota"] = (2.0, "o1", 1e-6), (3.1, "o2", 1e-6)
+    del one["excess"]
+    for order in ((one, two), (two, one)):
+        merged = figures.merge_stress(list(order))
+        assert merged["ota"] == (3.1, "o2", 1e-6) and merged["excess"] == (-0.2, "n2", 4e-6)
 
 
 def test_flattener_fails_on_what_it_cannot_read(tmp_path):
@@ -546,7 +618,7 @@ def test_flattener_fails_on_what_it_cannot_read(tmp_path):
         figures.device_stress(np.zeros(2), {"vs": np.zeros(2)}, netlists(tmp_path))
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(BenchError):
-        figures.switch_devices(str(tmp_path), str(tmp_path))
+        figures.ip_devices(str(tmp_path), str(tmp_path))
 
 
 # whole bench
@@ -567,6 +639,7 @@ def loop_files(folder, root, end=26.0e-6):
     nets = {"vs": supply, "vout": levels["vout"], "pad_c": levels["vout"], "clk": levels["z"],
             "xdut.xsw.inner": supply - levels["z"]}
     nets.update({f"xdut.xsw.{net}": levels[net] for net in figures.GATE_NETS})
+    nets.update({f"xdut.xsw.{net}b": supply - levels[net] for net in figures.GATE_NETS})
     nets["i(vsupply)"] = np.zeros(len(time))
     write_raw(folder / "loop.raw", time, nets)
     (folder / "run.log").write_text("Total analysis time (seconds) = 3.0\nbinary raw file \"loop.raw\"\n"
@@ -628,13 +701,13 @@ def test_nets_of_an_extracted_cell_are_left_out(tmp_path, monkeypatch, capsys):
 
     # the drive cell as Magic extracts it, with a resistor of two bars and a body net
     extracted = CELLS.replace(".ends\n", "X9 out link vss rhigh l=5u w=0.5u\nX10 link vs vss rhigh l=5u w=0.5u\n"
-                                       "Cw0 body vss 1e-15\nCw1 body link 2e-16\n.ends\n")
+                                       "Cw0 body vss 1e-15\nCw1 body link 2e-16\n.ends\n", 1)
     loop_files(folder, root)
     (folder / "cells.spice").write_text(extracted)
     status, found = run_main(monkeypatch, capsys, folder, root, "loop")
     assert status == 0 and found == baseline
 
-    devices = figures.switch_devices(str(folder), str(root))
+    devices = figures.ip_devices(str(folder), str(root))
     kept = dict(figures.without_extracted_nets(devices, figures.saved_nets(str(root))))
     assert "2 nets of extracted cells" in capsys.readouterr().err
     assert kept["xdut.xsw.xdrive.x9"] == ["xdut.xsw.inner", "0"]

@@ -112,3 +112,68 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - none
      - None needed, because a row with samples and no corners draws its samples at the typical corner.
      - the CI time in the README
+
+Review of the built design
+--------------------------
+
+Once every row was met at every corner, the netlists, benches, scripts and documents were read against the specification, and cases that the benches did not run were simulated on a copy. The findings below are where a figure did not come from the delivered circuit, or where a case was untested. V7 to V9 and V14 go with the self-test and are not yet taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The three OTA copies of the noise bench shared one 10 uA bias source, so each ran at about a third of its current (gm 36.4 uS against 78.1 uS) and the estimate judged a circuit that is not delivered.
+     - serious
+     - Each copy has its own bias source.
+     - row noise
+   * - V2
+     - The noise estimate left out the buffer's broadband noise, sampled onto N when SC opens and again when Vout is read, and the noise of the VR divider.
+     - serious
+     - .noise runs of the buffer with its phase-z load and of the VR divider are added to the estimate, and the bench fails if the kit's resistors make no noise.
+     - row noise, with each term printed
+   * - V3
+     - The stability benches loaded the OTA with an ideal 2 kOhm and 10 pF and the buffer's pad branch with 1 kOhm and 12 pF.
+     - serious
+     - The OTA bench loads it with the switch array (SZ on) and the caps cell, and the buffer bench with the pad switches, the bench sensor with its strays and the caps cell.
+     - rows ota_stability and buffer_stability
+   * - V4
+     - Device voltages were scanned in the switch network only, and the documents stated a rating without a citation and advised a supply below the specified range.
+     - serious
+     - Every device of the IP (phase generator, switch network, OTA, caps, buffer) is scanned in every transient bench, each block's largest terminal-pair voltage is printed, and the datasheet states the figures against the kit's process specification and model cards without narrowing the supply range.
+     - figures vmax_device_v, vmax_logic_v, vmax_switches_v, vmax_ota_v and vmax_buffer_v of every transient bench
+   * - V5
+     - cshunt added 30 fF to each reference capacitor of the bench sensor, so each gap was 1.03 pF and a sensor with unequal gaps read off its ratio.
+     - serious
+     - The sensor keeps each gap's charge on a 1 F reference, and a run of the sensor alone checks each gap's charge against C0/(1 - x) and C0/(1 + x) with unequal C0. A smaller cshunt was tried in the loop (Design failures, Loop and benches).
+     - row sensor_charge; rows switch_gap and switch_overlap
+   * - V6
+     - The runs outside CI predated the OTA's last bias change, the crossings left out the timer, drivers and gates, and the crossings configuration sat where CI runs every configuration but did not run it.
+     - serious
+     - Every run outside CI is made again on the final commit, and the crossings configuration holds the shortest bench and row of every block and is run by `make crossings`, outside the folder that CI runs.
+     - Runs outside CI
+   * - V10
+     - The planted tail slip of the OTA moved Vout by 16 to 43 mV but was caught only through model_agreement at ss_hot.
+     - minor
+     - A second fault entry for the same slip on the function row.
+     - faults ota_tail_slip and ota_tail_slip_function
+   * - V11
+     - The OTA's PMOS current sources sat at the edge of triode, and ota_output_error read 0.123 mV at ff_cold against 0.15 mV with no mismatch drawn.
+     - serious
+     - The sources are re-biased for about 50 mV of margin, which the OTA DC bench prints, and the bench runs with mismatch samples.
+     - row ota_output_error with 16 samples; figure ota_dc.source_margin_mv
+   * - V12
+     - With ibias arriving after vs, only the keepers of the level shifters set their power-up state.
+     - minor
+     - A sequencing case with ibias and vdd_logic 50 us late.
+     - Runs outside CI, Power-up with vdd_logic or ibias late
+   * - V13
+     - The gap and overlap measures read only the NMOS gate net of each switch, though its PMOS gate net turns one driver stage earlier.
+     - minor
+     - Both gate nets of every switch are read, and a switch counts as on while either gate turns it on.
+     - rows switch_gap, switch_overlap and switch_pulse

@@ -102,6 +102,21 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Static figures read against a dipped supply.** The skew run showed that the loop benches compared Vout at the end-of-i sample, which is taken where si starts to fall about 6 ns after the clock edge, with vs at that same instant. The switch network then draws its edge current through the 1 Ohm of the bench supply, so vs is about 0.35 mV low while Vout still holds, and every static figure read about 0.23 mV high at tt and x = 0.4. The reader now takes vs 50 ns ahead of the sample, and a unit test puts a 20 ns dip after each clock edge.
 
+**Bench sensor read each gap 30 fF high.** cshunt puts its 30 fF on every node, and in the bench sensor that included the 1 pF reference capacitor that carries each gap's charge, so each gap was 1.03 pF and a sensor with unequal gaps would read off its ratio by a few mV. The reference is now 1 F, with its voltage scaled by C0 to match. The bench sensor_charge steps each gap alone by 1 V with unequal C0 (1 pF and 1.5 pF) at x = -0.5 and 0.5. The former sensor read 2.06 pF against 2 pF at x = 0.5, and the present one reads every gap within 5e-6 % of C0/(1 ∓ x) with cshunt at 30 fF or at 0.
+
+**Gaps of the interlocks shrink with a smaller cshunt.** With the sensor fixed, the loop bench was run with cshunt at 10 fF in place of 30 fF on a copy of commit 039189f (`signoff sim signoff/laurel.toml loop`, every drawn cell extracted, both gate nets of every switch read). Both corners converged at about the same CPU rate (3.6 s per us at tt).
+
+| Figure | tt, 30 fF | tt, 10 fF | ff_cold, 30 fF | ff_cold, 10 fF |
+|---|---|---|---|---|
+| vm_error_mv | -0.228 | -0.002 | 0.067 | 0.170 |
+| min_gap_ns (switch_gap, at least 1 ns) | 1.94 | 1.10 | 1.30 | 0.75, missed |
+| edge_ns | 16.8 | 9.9 | 11.5 | 6.8 |
+| pulse_ns | 485.8 | 491.7 | 490.3 | 494.3 |
+| rail_excess_v (at most 0.1 V) | 0.054 | 0.083 | 0.055 | 0.105, missed |
+| vmax_device_v | 3.343 | 3.383 | 3.655 | 3.705 |
+
+The 30 fF stands for the wiring between the cells, which is not drawn yet, but it also lands on every node inside the extracted cells, where the extraction already holds the wiring, and it slows every gate. The interlock gaps at ff_cold therefore rest on it. The gaps are held at 30 fF in CI, where the loop converges at every corner, and the 10 fF figures stay open in the pending list until the interlocks have margin without it.
+
 ## Layout
 
 **Kit vias crowding the small devices.** The first DRC run of the level shifter found Metal2 islands under the minimum area (M2.d) on the source contacts of the 0.6 um devices, and Metal2 0.06 um from the gate pad (M2.b) on the contacts of the thin-oxide input inverter. The kit's generator puts a via on every contact. Now only the drain of a wide thick-oxide device takes the kit's via. Every other drain leaves through an m1 tail and a via1 of its own, with its m2 drawn 0.3 um wide to meet M2.d, and the sources run to their rails in m1.

@@ -827,11 +827,28 @@ CMIM_AREA = 1.5e-15      # F per um2
 CMIM_EDGE = 40e-18       # F per um
 SENSOR_C0 = 1e-12
 SENSE_STRAY = 5e-12
+PAD_STRAY = 1.5e-12
 SENSE_WIRE = 150e-15
 INPUT_NODE = 100e-15     # P: wire, OTA gate and switch
 INTEGRATION = 490e-9     # si high time in the loop bench at tt
 BAND = (10.0, 1000.0)
 SAMPLE_RATE = 500e3
+WHITE_FREQUENCY = 200e3
+
+# C3 takes VR through the follower at the end of a, and SR samples VR again at
+# the end of p, so only the change of VR over that half period reaches the OTA.
+AUTOZERO_GAP = 0.5e-6
+# The loop takes Vout in at the end of p and Vout is read at the end of i.
+READ_GAP = 1.0e-6
+
+# .noise spectra that the bench writes, one plot a file
+NOISE_FILES = ("zero_mp", "zero_p", "zero_pad", "zero_n", "hold_h", "hold_vout")
+OTA_ZERO, OTA_HOLD = "xota_zero", "xota_hold"
+BUFFER_ZERO, BUFFER_HOLD = "xbuffer_zero", "xbuffer_hold"
+# a component that only the kit's rhigh and rppd devices (r3_cmc) have
+RESISTOR_BODY = "body thermal noise"
+THERMAL_RATIO = (0.5, 2.0)
+MIM_SCALE = (0.8, 1.2)
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -869,32 +886,206 @@ def caps_from_netlist(path):
     return totals
 
 
-def noise_estimate(zero_sample, input_density, gm, caps, celsius):
-    """Output noise in band, in V rms, from per-sample terms at the OTA input."""
+def read_noise_raw(path):
+    """Frequency and named density vectors of a binary raw file of one .noise spectrum."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    with open(path, "rb") as handle:
+        fields, names, listing = {}, [], False
+        while True:
+            line = handle.readline()
+            if not line or len(line) > 4096:
+                raise BenchError(f"{path}: the header does not end in Binary:")
+            text = line.decode("ascii", "replace").rstrip("\r\n")
+            if text == "Binary:":
+                break
+            if listing and text.startswith("\t"):
+                # names hold spaces, such as "body thermal noise", so split on tabs
+                names.append(text.split("\t")[2] if text.count("\t") >= 3 else "")
+                continue
+            key, _, value = text.partition(":")
+            fields[key.strip()] = value.strip()
+            listing = key.strip() == "Variables"
+        data = handle.read()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: the header lacks the number of variables or points")
+    if len(names) != count or not names or names[0] != "frequency":
+        raise BenchError(f"{path}: expected {count} variables starting with frequency")
+    if "real" not in fields.get("Flags", "") or points < 2 or len(data) != 8 * count * points:
+        raise BenchError(f"{path}: not one real plot of {count} variables and {points} points")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count).T
+    frequency = table[0]
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise BenchError(f"{path}: frequency is not rising")
+    return frequency, names, table
+
+
+def device_groups(names):
+    """Each device's total density vector with its component vectors, by vector index."""
+    known = {name: index for index, name in enumerate(names)}
+    devices = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        parent = next((name[:cut] for cut in range(len("onoise_") + 1, len(name))
+                       if name[cut] == "_" and name[:cut] in known), None)
+        if parent is None:
+            devices.setdefault(name, [index, []])[0] = index
+        else:
+            devices.setdefault(parent, [known[parent], []])[1].append(index)
+    return devices
+
+
+def instance_of(device):
+    """Top-level instance that holds a device, from its vector name (onoise_n.xcell.x1.m)."""
+    parts = device[len("onoise_"):].split(".")
+    return parts[1] if len(parts) > 1 else parts[0]
+
+
+def cell_density(spectrum, instance, part="all"):
+    """Density from the devices of one instance: all of them, its resistors, or their thermal noise alone."""
+    frequency, names, table = spectrum
+    rows = []
+    for device, (total, components) in device_groups(names).items():
+        if instance_of(device) != instance:
+            continue
+        resistor = any(names[index].endswith(RESISTOR_BODY) for index in components)
+        if part == "all":
+            rows.append(total)
+        elif part == "resistors" and resistor:
+            rows.append(total)
+        elif part == "thermal" and resistor:
+            rows += [index for index in components if "thermal" in names[index]]
+    if not rows:
+        raise BenchError(f"no {part} noise from {instance}")
+    densities = table[rows]
+    if not np.isfinite(densities).all() or (densities < 0).any():
+        raise BenchError(f"a noise density of {instance} is negative or not finite")
+    return np.sqrt((densities ** 2).sum(axis=0))
+
+
+def spectrum_gain(spectrum):
+    _, names, table = spectrum
+    output, referred = (table[names.index(name)] for name in ("onoise_spectrum", "inoise_spectrum"))
+    if not np.all(referred > 0):
+        raise BenchError("the input-referred noise is not positive")
+    return output / referred
+
+
+def band_power(frequency, density):
+    """Variance of a noise voltage from its density, over the whole sweep."""
+    power = density ** 2
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency)))
+
+
+def difference_power(frequency, density, delay):
+    """Variance of x(t) - x(t - delay): the density weighted by 2(1 - cos 2 pi f delay)."""
+    power = density ** 2
+    turn = 2 * math.pi * delay
+    weight = np.diff(frequency) - (np.sin(turn * frequency[1:]) - np.sin(turn * frequency[:-1])) / turn
+    return float(2 * np.sum((power[1:] + power[:-1]) / 2 * weight))
+
+
+def density_at(frequency, density, where):
+    return float(np.exp(np.interp(math.log(where), np.log(frequency), np.log(density))))
+
+
+def loop_figures_for_noise(caps, rate):
+    """Gain from the OTA input to Vout, share of Cc on P, and the loop gain per sample."""
     c4 = caps[("h", "vss")]
     coupling, attenuator = caps[("p", "n")], caps[("n", "vss")]
     sensor = 2 * SENSOR_C0
     input_node = coupling * INPUT_NODE / (coupling + INPUT_NODE)
     sense = sensor + SENSE_STRAY + SENSE_WIRE + attenuator + input_node
     share = coupling / (coupling + INPUT_NODE)
-    gain_to_output = sense / (share * sensor)
-    loop_gain = gm * INTEGRATION * share * sensor / (c4 * sense)
-    per_sample = (zero_sample ** 2
-                  + ktc(coupling + INPUT_NODE, celsius)
-                  + share ** 2 * ktc(sense, celsius)
-                  + input_density ** 2 / (2 * INTEGRATION))
-    band = in_band_share(BAND[1] - BAND[0], SAMPLE_RATE)
-    output = math.sqrt(gain_to_output ** 2 * per_sample + ktc(c4, celsius) / loop_gain ** 2) * band
-    return output, gain_to_output, loop_gain
+    loop_gain = rate * INTEGRATION * share * sensor / sense
+    return {"gain": sense / (share * sensor), "share": share, "sense": sense, "loop_gain": loop_gain, "c4": c4}
+
+
+def noise_estimate(spectra, caps, rate, celsius):
+    """Per-sample variance of each term, referred to Vout, and the loop figures.
+
+    rate is the OTA's integration rate onto H, gm over the capacitance on H, in 1/s."""
+    loop = loop_figures_for_noise(caps, rate)
+    gain, share = loop["gain"], loop["share"]
+
+    # OTA, divider and switch terms at the OTA input
+    frequency = spectra["hold_h"][0]
+    input_density = cell_density(spectra["hold_h"], OTA_HOLD) / spectrum_gain(spectra["hold_h"])
+    white = density_at(frequency, input_density, WHITE_FREQUENCY)
+    divider = cell_density(spectra["zero_p"], OTA_ZERO, "resistors")
+    at_input = {
+        "ota_autozero": band_power(spectra["zero_mp"][0], cell_density(spectra["zero_mp"], OTA_ZERO)),
+        "ota_integration": white ** 2 / (2 * INTEGRATION),
+        "c3_ktc": ktc(caps[("m", "vss")], celsius),
+        "p_ktc": ktc(caps[("p", "n")] + INPUT_NODE, celsius),
+        "n_ktc": share ** 2 * ktc(loop["sense"], celsius),
+        "vr_divider": difference_power(spectra["zero_p"][0], divider, AUTOZERO_GAP),
+    }
+    terms = {name: gain ** 2 * value for name, value in at_input.items()}
+
+    # buffer: the pads take Vout in at the end of p, and Vout is read at the end of i
+    pads = cell_density(spectra["zero_pad"], BUFFER_ZERO)
+    read = cell_density(spectra["hold_vout"], BUFFER_HOLD)
+    terms["buffer"] = (difference_power(spectra["zero_pad"][0], pads, READ_GAP)
+                       + difference_power(spectra["hold_vout"][0], read, READ_GAP)) / 2
+
+    # kT/C of C4 when SH opens, and of each pad when N is released
+    # A pad reaches Vout through C1/(C1 + C2), which is a half at x = 0.
+    terms["c4_ktc"] = ktc(loop["c4"], celsius) / loop["loop_gain"] ** 2
+    terms["pads_ktc"] = 2 * 0.5 ** 2 * ktc(PAD_STRAY + SENSOR_C0, celsius)
+
+    extra = {
+        "input_density": white,
+        "vr_sampled": gain ** 2 * band_power(spectra["zero_p"][0], divider),
+        "buffer_at_n": difference_power(spectra["zero_n"][0], cell_density(spectra["zero_n"], BUFFER_ZERO),
+                                        READ_GAP) / 2,
+        "divider_thermal": float(cell_density(spectra["zero_p"], OTA_ZERO, "thermal")[0]),
+    }
+    return terms, loop, extra
+
+
+def corner_caps(caps, c4):
+    """The caps cell's capacitances scaled to the MIM density of the corner, which sets C4 as measured."""
+    scale = c4 / caps[("h", "vss")]
+    if not MIM_SCALE[0] <= scale <= MIM_SCALE[1]:
+        raise BenchError(f"C4 measures {scale:.3f} of its drawn value")
+    progress(f"MIM capacitance {scale:.4f} of its typical value")
+    return {pair: value * scale for pair, value in caps.items()}
 
 
 def noise_figures(folder):
-    found = log_values(os.path.join(folder, "run.log"), ["zero_sample_uv", "input_density_nv", "gm_us"])
-    caps = caps_from_netlist(os.path.join(folder, "cells.spice"))
+    found = log_values(os.path.join(folder, "run.log"), ["vr_resistance_kohm", "integration_rate_per_us", "c4_pf"])
+    caps = corner_caps(caps_from_netlist(os.path.join(folder, "cells.spice")), found["c4_pf"] * 1e-12)
     celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    output, gain, loop_gain = noise_estimate(found["zero_sample_uv"] * 1e-6, found["input_density_nv"] * 1e-9,
-                                             found["gm_us"] * 1e-6, caps, celsius)
-    return {"input_to_output_gain": gain, "loop_gain_per_cycle": loop_gain, "noise_uv": output * 1e6}
+    spectra = {name: read_noise_raw(os.path.join(folder, f"{name}.raw")) for name in NOISE_FILES}
+    terms, loop, extra = noise_estimate(spectra, caps, found["integration_rate_per_us"] * 1e6, celsius)
+
+    # the kit's rhigh must make thermal noise, or the divider term means nothing
+    resistance = found["vr_resistance_kohm"] * 1e3
+    ratio = extra["divider_thermal"] / math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * resistance)
+    progress(f"divider thermal density {extra['divider_thermal'] * 1e9:.2f} nV/rtHz, "
+             f"{ratio:.3f} of sqrt(4kT R) with R = {resistance / 1e3:.1f} kOhm")
+    if not THERMAL_RATIO[0] <= ratio <= THERMAL_RATIO[1]:
+        raise BenchError(f"the VR divider makes {ratio:.3f} of its thermal noise")
+
+    band = in_band_share(BAND[1] - BAND[0], SAMPLE_RATE)
+    figures = {f"{name}_uv": math.sqrt(value) * band * 1e6 for name, value in terms.items()}
+    figures["vr_sampled_uv"] = math.sqrt(extra["vr_sampled"]) * band * 1e6
+    figures["buffer_at_n_uv"] = math.sqrt(extra["buffer_at_n"]) * band * 1e6
+    figures.update({
+        "input_density_nv": extra["input_density"] * 1e9,
+        "gm_us": found["integration_rate_per_us"] * loop["c4"] * 1e12,
+        "input_to_output_gain": loop["gain"],
+        "loop_gain_per_cycle": loop["loop_gain"],
+        "c4_pf": found["c4_pf"],
+        "vr_resistance_kohm": found["vr_resistance_kohm"],
+        "vr_thermal_ratio": ratio,
+        "noise_uv": math.sqrt(sum(terms.values())) * band * 1e6,
+    })
+    return figures
 
 
 def reset_figures(folder):
@@ -922,7 +1113,7 @@ BENCHES = {
     "step": {"runs": [("step_1", 0.4), ("step_0", 0.4)], "t_step": 12.25e-6, "figures": step_figures,
              "table": ("step_response.csv", step_table)},
     "startup": {"runs": [("start_0", 0.5), ("start_1", 0.5)], "t_release": 1.6e-6, "figures": startup_figures},
-    "noise": {"post": noise_figures},
+    "noise": {"post": noise_figures, "raw": NOISE_FILES},
     "reset": {"post": reset_figures},
     # rst_n released in mid p, c, i and a (start), and the first sub-phase a that follows (origin)
     "release": {"runs": [("release_p", 0.4), ("release_c", 0.4), ("release_i", 0.4), ("release_a", 0.4)],
@@ -962,7 +1153,8 @@ def checked(figures):
 
 
 def remove_raw_files(name, folder):
-    for run, _ in BENCHES[name].get("runs", []):
+    runs = [run for run, _ in BENCHES[name].get("runs", [])] + list(BENCHES[name].get("raw", []))
+    for run in runs:
         os.remove(os.path.join(folder, f"{run}.raw"))
 
 

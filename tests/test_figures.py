@@ -708,19 +708,174 @@ def test_caps_from_netlist(tmp_path):
         figures.caps_from_netlist(str(path))
 
 
-def test_noise_estimate_scales_with_its_terms():
-    caps = {("m", "vss"): 10e-12, ("h", "vss"): 32.5e-12, ("p", "n"): 4e-12, ("n", "vss"): 3e-12}
-    quiet, gain, loop_gain = figures.noise_estimate(0, 0, 80e-6, caps, 27)
-    loud, _, _ = figures.noise_estimate(100e-6, 0, 80e-6, caps, 27)
+NOISE_DECK = """noise reader check
+vin in 0 dc 0 ac 1
+xcell in out cell
+xother in far cell
+.subckt cell a b
+r1 a b 100k
+c1 b 0 10p
+.ends
+.control
+noise v(out) vin dec 50 1 1g 1
+setplot noise1
+write spectrum.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def noise_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    (folder / "noise.sp").write_text(NOISE_DECK)
+    print("running a .noise analysis of an RC")
+    subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "spectrum.raw"
+
+
+def test_rc_noise_from_ngspice(noise_raw):
+    spectrum = figures.read_noise_raw(str(noise_raw))
+    frequency = spectrum[0]
+    density = figures.cell_density(spectrum, "xcell")
+    assert np.allclose(figures.cell_density(spectrum, "xother"), 0)
+    # an RC holds kT/C, and its change over one time constant is 2 kT/C (1 - 1/e)
+    held = figures.ktc(10e-12, 27)
+    assert figures.band_power(frequency, density) == pytest.approx(held, rel=0.02)
+    change = figures.difference_power(frequency, density, 100e3 * 10e-12)
+    assert change == pytest.approx(2 * held * (1 - math.exp(-1)), rel=0.02)
+    assert figures.density_at(frequency, density, 10) == pytest.approx(
+        math.sqrt(4 * figures.BOLTZMANN * 300.15 * 100e3), rel=0.01)
+
+
+def test_truncated_or_garbled_noise_raw_fails(noise_raw, tmp_path):
+    data = noise_raw.read_bytes()
+    cases = [data[:len(data) - 8], data[:300], data.replace(b"\t0\tfrequency", b"\t0\ttime", 1),
+             data.replace(b"Flags: real", b"Flags: complex", 1)]
+    for number, case in enumerate(cases):
+        (tmp_path / f"bad{number}.raw").write_bytes(case)
+        with pytest.raises(BenchError):
+            figures.read_noise_raw(str(tmp_path / f"bad{number}.raw"))
+    with pytest.raises(BenchError):
+        figures.read_noise_raw(str(tmp_path / "none.raw"))
+
+
+def noise_spectrum(devices, frequency=None, gain=1.0):
+    """A spectrum as read from a raw file, from {vector name: density} with one value or an array each."""
+    frequency = np.logspace(1, 9, 161) if frequency is None else frequency
+    names = ["frequency", "inoise_spectrum"] + list(devices) + ["onoise_spectrum"]
+    rows = [frequency]
+    for name in names[1:]:
+        rows.append(np.broadcast_to(np.asarray(devices.get(name, 1e-9), dtype=float), frequency.shape))
+    table = np.array(rows)
+    total = np.sqrt(sum(table[names.index(name)] ** 2 for name in devices if "_" not in name.split(".")[-1]))
+    table[names.index("onoise_spectrum")] = np.where(total > 0, total, 1e-30)
+    table[names.index("inoise_spectrum")] = table[names.index("onoise_spectrum")] / gain
+    return frequency, names, table
+
+
+def test_device_groups_and_the_resistors_thermal_noise():
+    spectrum = noise_spectrum({
+        "onoise_n.xota_zero.x1.nr1": 5e-8,
+        "onoise_n.xota_zero.x1.nr1_body 1/f noise": 1e-8,
+        "onoise_n.xota_zero.x1.nr1_body thermal noise": 3e-8,
+        "onoise_n.xota_zero.x1.nr1_end 1 resistance thermal noise": 4e-8,
+        "onoise_n.xota_zero.x2.nsg13_hv_nmos": 12e-8,
+        "onoise_n.xota_zero.x2.nsg13_hv_nmos_flicker": 1e-8,
+        "onoise_n.xswitches_zero.x3.nsg13_hv_nmos": -1e-9,
+    })
+    assert figures.cell_density(spectrum, "xota_zero")[0] == pytest.approx(13e-8)
+    assert figures.cell_density(spectrum, "xota_zero", "resistors")[0] == pytest.approx(5e-8)
+    assert figures.cell_density(spectrum, "xota_zero", "thermal")[0] == pytest.approx(5e-8)
+    with pytest.raises(BenchError):
+        figures.cell_density(spectrum, "xswitches_zero")
+    with pytest.raises(BenchError):
+        figures.cell_density(spectrum, "xbuffer_zero")
+
+
+NOISE_CAPS = {("m", "vss"): 10e-12, ("h", "vss"): 18.6e-12, ("p", "n"): 4e-12, ("n", "vss"): 3e-12}
+
+
+def quiet_spectra(**loud):
+    """The six spectra of the bench with every cell at 0.1 nV, and some at a louder white density."""
+    cells = {"zero_mp": "xota_zero", "zero_p": "xota_zero", "zero_pad": "xbuffer_zero", "zero_n": "xbuffer_zero",
+             "hold_h": "xota_hold", "hold_vout": "xbuffer_hold"}
+    spectra = {}
+    for name, cell in cells.items():
+        density = loud.get(name, 1e-10)
+        spectra[name] = noise_spectrum({f"onoise_n.{cell}.x1.nr1": density,
+                                        f"onoise_n.{cell}.x1.nr1_body thermal noise": density},
+                                       gain=3.0 if name == "hold_h" else 1.0)
+    return spectra
+
+
+def test_noise_terms_reach_vout_with_their_own_gain():
+    rate = 80e-6 / 18.6e-12
+    quiet, loop, _ = figures.noise_estimate(quiet_spectra(), NOISE_CAPS, rate, 27)
     input_node = 4e-12 * 100e-15 / (4e-12 + 100e-15)
     sense = 2e-12 + 5e-12 + 150e-15 + 3e-12 + input_node
     share = 4e-12 / (4e-12 + 100e-15)
-    assert gain == pytest.approx(sense / (share * 2e-12), rel=1e-9)
+    gain = sense / (share * 2e-12)
+    assert loop["gain"] == pytest.approx(gain, rel=1e-9)
     assert 4.5 < gain < 5.7
-    assert loop_gain == pytest.approx(80e-6 * 490e-9 * share * 2e-12 / (32.5e-12 * sense), rel=1e-9)
-    # a 100 uV sample at the input reaches the band as gain * 100 uV * sqrt(2 BW / fs)
-    expected = math.sqrt(quiet ** 2 + (gain * 100e-6 * figures.in_band_share(990, 500e3)) ** 2)
-    assert loud == pytest.approx(expected, rel=1e-9)
+    assert loop["loop_gain"] == pytest.approx(rate * 490e-9 * share * 2e-12 / sense, rel=1e-9)
+    assert quiet["c4_ktc"] == pytest.approx(figures.ktc(18.6e-12, 27) / loop["loop_gain"] ** 2, rel=1e-9)
+    assert quiet["c3_ktc"] == pytest.approx(gain ** 2 * figures.ktc(10e-12, 27), rel=1e-9)
+    assert quiet["pads_ktc"] == pytest.approx(figures.ktc(2.5e-12, 27) / 2, rel=1e-9)
+
+    # 100 nV/rtHz white to 1 GHz: the OTA's autozero sample at the input, the buffer's at Vout
+    width = 1e9 - 10
+    white = 100e-9 ** 2 * width
+    loud, _, _ = figures.noise_estimate(quiet_spectra(zero_mp=100e-9), NOISE_CAPS, rate, 27)
+    assert loud["ota_autozero"] - quiet["ota_autozero"] == pytest.approx(gain ** 2 * white, rel=1e-3)
+    loud, _, _ = figures.noise_estimate(quiet_spectra(zero_pad=100e-9, hold_vout=100e-9), NOISE_CAPS, rate, 27)
+    assert loud["buffer"] == pytest.approx(2 * white, rel=0.01)
+
+    # the integrating OTA: 30 nV/rtHz at H over a gain of 3 is 10 nV/rtHz at the input
+    loud, _, extra = figures.noise_estimate(quiet_spectra(hold_h=30e-9), NOISE_CAPS, rate, 27)
+    assert extra["input_density"] == pytest.approx(10e-9, rel=1e-6)
+    assert loud["ota_integration"] == pytest.approx(gain ** 2 * 10e-9 ** 2 / (2 * 490e-9), rel=1e-6)
+
+
+def write_noise_raw(path, spectrum):
+    frequency, names, table = spectrum
+    lines = ["Title: synthetic", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names[1:], 1)]
+    lines.append("Binary:")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\n").encode())
+        handle.write(table.T.astype("<f8").tobytes())
+
+
+def noise_folder(folder, divider, log="vr_resistance_kohm = 150\nintegration_rate_per_us = 4.3\nc4_pf = 5.95056\n"):
+    spectra = quiet_spectra(zero_p=divider)
+    for name, spectrum in spectra.items():
+        write_noise_raw(folder / f"{name}.raw", spectrum)
+    (folder / "run.log").write_text(log)
+    (folder / "cells.spice").write_text(CAPS)
+    return str(folder)
+
+
+def test_noise_figures_check_the_divider_makes_noise(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    thermal = math.sqrt(4 * figures.BOLTZMANN * 300.15 * 150e3)
+    found = figures.noise_figures(noise_folder(tmp_path, thermal))
+    assert found["vr_thermal_ratio"] == pytest.approx(1.0)
+    assert found["noise_uv"] ** 2 == pytest.approx(sum(value ** 2 for name, value in found.items()
+                                                       if name.endswith("_uv") and name not in
+                                                       ("noise_uv", "vr_sampled_uv", "buffer_at_n_uv")))
+    # C4 measures 1.1 of the 5.41 pF drawn in CAPS
+    assert found["gm_us"] == pytest.approx(4.3e6 * 5.95056e-12 * 1e6)
+    assert found["c4_pf"] == pytest.approx(5.95056)
+    with pytest.raises(BenchError):
+        figures.noise_figures(noise_folder(tmp_path, thermal / 100))
+    with pytest.raises(BenchError):
+        figures.noise_figures(noise_folder(tmp_path, thermal, log="vr_resistance_kohm = 150\n"))
+    os.remove(tmp_path / "hold_vout.raw")
+    with pytest.raises(BenchError):
+        figures.noise_figures(str(tmp_path))
 
 
 # release sweep

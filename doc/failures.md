@@ -102,6 +102,40 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Static figures read against a dipped supply.** The skew run showed that the loop benches compared Vout at the end-of-i sample, which is taken where si starts to fall about 6 ns after the clock edge, with vs at that same instant. The switch network then draws its edge current through the 1 Ohm of the bench supply, so vs is about 0.35 mV low while Vout still holds, and every static figure read about 0.23 mV high at tt and x = 0.4. The reader now takes vs 50 ns ahead of the sample, and a unit test puts a 20 ns dip after each clock edge.
 
+## Noise and stability benches
+
+**Noise bench ran each OTA at a third of its current.** The noise bench held three copies of the OTA on one ibias node fed by one 10 uA source, so the three bias diodes shared it. At tt the bench read gm = 36.4 uS, where the model bench reads 78.1 uS, and the estimate's loop gain was 0.18, where the step bench measures 0.35. The row noise therefore judged an OTA that is not delivered. With `signoff sim signoff/laurel.toml noise` on commit f27d60a (schematic, OTA extracted) the old estimate read as follows, the same as the datasheet's figures from commit 9fc74f5. Each term is the in-band share at Vout.
+
+| Term, old estimate | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| OTA noise and kT/C on C3, 2 kOhm for SZ | 16.3 uV | 13.7 uV | 18.3 uV | 15.2 uV |
+| OTA during integration (61.1, 53.6, 73.6, 51.9 nV/rtHz) | 20.4 uV | 17.9 uV | 24.6 uV | 17.4 uV |
+| kT/C on P when SR opens | 10.5 uV | 9.3 uV | 12.1 uV | 9.3 uV |
+| kT/C on N when SC opens | 6.5 uV | 5.7 uV | 7.5 uV | 5.7 uV |
+| kT/C on C4 over the loop gain (0.182, 0.204, 0.139, 0.225) | 5.2 uV | 4.1 uV | 7.8 uV | 3.7 uV |
+| noise_uv | 29.4 uV | 25.3 uV | 34.7 uV | 25.8 uV |
+
+The estimate also left out the buffer and the VR divider, and loaded the OTA with an ideal 2 kOhm and 10 pF. Each OTA copy now has its own 10 uA source with 10 MOhm beside it, shared with the buffer of its copy as in the top level. The bench holds the loop in sub-phase a and in sub-phase i with the extracted switch array, the caps cell, the buffer, the bench sensor and the wire loads of the top level. The OTA's noise sampled onto C3 hardly changed with the current (45 uV at the input against 45 uV before, since it goes as kT/C3 times the OTA's excess noise factor), while its white density during integration fell to 37 nV/rtHz at tt. The buffer's term, which was missing, makes up most of that difference.
+
+**Buffer and VR divider missing from the noise estimate.** The buffer is inside the loop, but only its 1/f noise cancels. The pads and N follow Vout in phase z, and the charge that N carries into phase s is set by the pads when SC opens, so the buffer's noise there reaches Vout as an error of Vout itself, with a gain of one. Vout is read again at the end of i, 1 us later, so the estimate takes the change of the buffer's noise between the two samples, from its spectrum at pad A in sub-phase a and at Vout with the output load in sub-phase i. N's own spectrum gives a smaller figure (buffer_at_n_uv) because SC filters it. The VR divider reaches P through SR, but the follower has put VR on C3 500 ns before SR opens, so only the change of VR over that interval counts (vr_sampled_uv gives the whole sampled noise for comparison). The kit's rhigh resistors make noise, and their thermal density at 10 Hz equals sqrt(4kT R) of the 156 kOhm behind VR at tt to four digits (vr_thermal_ratio), and the estimate fails outside 0.5 to 2 of it. The switch kT/C terms are computed from the capacitances, because the kit gives a fully-on switch device negative thermal noise. The MIM capacitances are scaled to C4 as measured at the corner (1.10 at ss_cold and ss_hot, 0.90 at ff_cold). With `signoff sim signoff/laurel.toml noise` on commit 8f31c6e:
+
+| Term at Vout, in band | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ota_autozero_uv, OTA noise sampled on C3 | 14.8 uV | 13.2 uV | 16.9 uV | 13.5 uV |
+| ota_integration_uv (37.2, 31.7, 46.4, 31.9 nV/rtHz) | 12.4 uV | 10.9 uV | 15.9 uV | 10.4 uV |
+| c3_ktc_uv, SZ onto C3 | 6.7 uV | 5.8 uV | 7.6 uV | 6.1 uV |
+| p_ktc_uv, SR onto P | 10.5 uV | 9.1 uV | 11.9 uV | 9.5 uV |
+| n_ktc_uv, SC onto N | 6.5 uV | 5.8 uV | 7.6 uV | 5.6 uV |
+| vr_divider_uv | 2.2 uV | 1.5 uV | 2.3 uV | 2.3 uV |
+| buffer_uv | 15.6 uV | 15.6 uV | 19.0 uV | 13.9 uV |
+| c4_ktc_uv (loop gain 0.385, 0.365, 0.270, 0.518) | 2.4 uV | 2.2 uV | 3.8 uV | 1.7 uV |
+| pads_ktc_uv, SAO and SBO | 1.8 uV | 1.6 uV | 2.1 uV | 1.6 uV |
+| noise_uv | 28.8 uV | 26.4 uV | 34.3 uV | 25.5 uV |
+
+**Stability benches on ideal loads.** ota_ac closed the autozero loop through an ideal 2 kOhm onto an ideal 10 pF, and buffer_ac loaded its phase-z case with 1 kOhm and 12 pF. The OTA now drives SZ of the extracted switch array onto C3 of the caps cell, with every switch in its sub-phase a state and the buffer, sensor and caps on the other nodes. Its phase margin moved from 86.8, 86.9, 86.9 and 86.7 degrees to 86.7, 87.1, 87.1 and 86.3 degrees at tt, ss_cold, ss_hot and ff_cold. The buffer now drives the pad switches and SC of the switch array, the bench sensor at x = 0 and the caps cell in sub-phase a, and the output load alone with the array in sub-phase c. The worst case moved from the output load alone to sub-phase a with the strays at maximum (40 pF, input at mid supply), and its margin from 70.3, 79.7, 72.6 and 66.3 degrees to 66.5, 75.4, 69.5 and 61.8 degrees. Without strays the margin is 2 to 3 degrees larger. The planted Miller fault gives 12.1 degrees at tt on the new bench.
+
+**Buffer phase margin read a turn too high.** The first run of the new buffer bench gave 457 degrees at ss_cold in sub-phase c. The presets that hold H, N, P and M through 1 GOhm put poles near 10 Hz, where the loop phase passed 180 degrees upwards, so the continuous phase gained a turn. The margin is now taken modulo 360 degrees, in (-180, 180].
+
 ## Layout
 
 **Kit vias crowding the small devices.** The first DRC run of the level shifter found Metal2 islands under the minimum area (M2.d) on the source contacts of the 0.6 um devices, and Metal2 0.06 um from the gate pad (M2.b) on the contacts of the thin-oxide input inverter. The kit's generator puts a via on every contact. Now only the drain of a wide thick-oxide device takes the kit's via. Every other drain leaves through an m1 tail and a via1 of its own, with its m2 drawn 0.3 um wide to meet M2.d, and the sources run to their rails in m1.

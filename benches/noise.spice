@@ -94,29 +94,29 @@ set num_threads=1
 * switches' kT/C itself, because the kit gives a fully-on switch device
 * negative thermal noise.
 echo "noise: sub-phase a"
-noise v(m_zero, p_zero) iprobe_vr dec 20 10 1g 1
+noise v(m_zero, p_zero) iprobe_vr dec 20 10 10g 1
 setplot noise1
 write zero_mp.raw
 setplot const
-noise v(p_zero) iprobe_vr dec 20 10 1g 1
+noise v(p_zero) iprobe_vr dec 20 10 10g 1
 setplot noise3
 write zero_p.raw
 setplot const
-noise v(pad_a_zero) iprobe_vr dec 20 10 1g 1
+noise v(pad_a_zero) iprobe_vr dec 20 10 10g 1
 setplot noise5
 write zero_pad.raw
 setplot const
-noise v(n_zero) iprobe_vr dec 20 10 1g 1
+noise v(n_zero) iprobe_vr dec 20 10 10g 1
 setplot noise7
 write zero_n.raw
 
 echo "noise: sub-phase i"
 setplot const
-noise v(h_hold) vin dec 20 10 1g 1
+noise v(h_hold) vin dec 20 10 10g 1
 setplot noise9
 write hold_h.raw
 setplot const
-noise v(vout_hold) vin dec 20 10 1g 1
+noise v(vout_hold) vin dec 20 10 10g 1
 setplot noise11
 write hold_vout.raw
 

@@ -117,11 +117,11 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 The estimate also left out the buffer and the VR divider, and loaded the OTA with an ideal 2 kOhm and 10 pF. Each OTA copy now has its own 10 uA source with 10 MOhm beside it, shared with the buffer of its copy as in the top level. The bench holds the loop in sub-phase a and in sub-phase i with the extracted switch array, the caps cell, the buffer, the bench sensor and the wire loads of the top level. The OTA's noise sampled onto C3 hardly changed with the current (45 uV at the input against 45 uV before, since it goes as kT/C3 times the OTA's excess noise factor), while its white density during integration fell to 37 nV/rtHz at tt. The buffer's term, which was missing, makes up most of that difference.
 
-**Buffer and VR divider missing from the noise estimate.** The buffer is inside the loop, but only its 1/f noise cancels. The pads and N follow Vout in phase z, and the charge that N carries into phase s is set by the pads when SC opens, so the buffer's noise there reaches Vout as an error of Vout itself, with a gain of one. Vout is read again at the end of i, 1 us later, so the estimate takes the change of the buffer's noise between the two samples, from its spectrum at pad A in sub-phase a and at Vout with the output load in sub-phase i. N's own spectrum gives a smaller figure (buffer_at_n_uv) because SC filters it. The VR divider reaches P through SR, but the follower has put VR on C3 500 ns before SR opens, so only the change of VR over that interval counts (vr_sampled_uv gives the whole sampled noise for comparison). The kit's rhigh resistors make noise, and their thermal density at 10 Hz equals sqrt(4kT R) of the 156 kOhm behind VR at tt to four digits (vr_thermal_ratio), and the estimate fails outside 0.5 to 2 of it. The switch kT/C terms are computed from the capacitances, because the kit gives a fully-on switch device negative thermal noise. The MIM capacitances are scaled to C4 as measured at the corner (1.10 at ss_cold and ss_hot, 0.90 at ff_cold). With `signoff sim signoff/laurel.toml noise` on commit 8f31c6e:
+**Buffer and VR divider missing from the noise estimate.** The buffer is inside the loop, but only its 1/f noise cancels. The pads and N follow Vout in phase z, and the charge that N carries into phase s is set by the pads when SC opens, so the buffer's noise there reaches Vout as an error of Vout itself, with a gain of one. Vout is read again at the end of i, 1 us later, so the estimate takes the change of the buffer's noise between the two samples, from its spectrum at pad A in sub-phase a and at Vout with the output load in sub-phase i. N's own spectrum gives a smaller figure (buffer_at_n_uv) because SC filters it. The VR divider reaches P through SR, but the follower has put VR on C3 500 ns before SR opens, so only the change of VR over that interval counts (vr_sampled_uv gives the whole sampled noise for comparison). The kit's rhigh resistors make noise, and their thermal density at 10 Hz equals sqrt(4kT R) of the 156 kOhm behind VR at tt to four digits (vr_thermal_ratio), and the estimate fails outside 0.5 to 2 of it. The switch kT/C terms are computed from the capacitances, because the kit gives a fully-on switch device negative thermal noise. The MIM capacitances are scaled to C4 as measured at the corner (1.10 at ss_cold and ss_hot, 0.90 at ff_cold). With `signoff sim signoff/laurel.toml noise` on commit 5a76cd9:
 
 | Term at Vout, in band | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| ota_autozero_uv, OTA noise sampled on C3 | 14.8 uV | 13.2 uV | 16.9 uV | 13.5 uV |
+| ota_autozero_uv, OTA noise sampled on C3 | 15.0 uV | 13.4 uV | 17.1 uV | 13.7 uV |
 | ota_integration_uv (37.2, 31.7, 46.4, 31.9 nV/rtHz) | 12.4 uV | 10.9 uV | 15.9 uV | 10.4 uV |
 | c3_ktc_uv, SZ onto C3 | 6.7 uV | 5.8 uV | 7.6 uV | 6.1 uV |
 | p_ktc_uv, SR onto P | 10.5 uV | 9.1 uV | 11.9 uV | 9.5 uV |
@@ -130,7 +130,7 @@ The estimate also left out the buffer and the VR divider, and loaded the OTA wit
 | buffer_uv | 15.6 uV | 15.6 uV | 19.0 uV | 13.9 uV |
 | c4_ktc_uv (loop gain 0.385, 0.365, 0.270, 0.518) | 2.4 uV | 2.2 uV | 3.8 uV | 1.7 uV |
 | pads_ktc_uv, SAO and SBO | 1.8 uV | 1.6 uV | 2.1 uV | 1.6 uV |
-| noise_uv | 28.8 uV | 26.4 uV | 34.3 uV | 25.5 uV |
+| noise_uv | 28.9 uV | 26.4 uV | 34.4 uV | 25.6 uV |
 
 **Stability benches on ideal loads.** ota_ac closed the autozero loop through an ideal 2 kOhm onto an ideal 10 pF, and buffer_ac loaded its phase-z case with 1 kOhm and 12 pF. The OTA now drives SZ of the extracted switch array onto C3 of the caps cell, with every switch in its sub-phase a state and the buffer, sensor and caps on the other nodes. Its phase margin moved from 86.8, 86.9, 86.9 and 86.7 degrees to 86.7, 87.1, 87.1 and 86.3 degrees at tt, ss_cold, ss_hot and ff_cold. The buffer now drives the pad switches and SC of the switch array, the bench sensor at x = 0 and the caps cell in sub-phase a, and the output load alone with the array in sub-phase c. The worst case moved from the output load alone to sub-phase a with the strays at maximum (40 pF, input at mid supply), and its margin from 70.3, 79.7, 72.6 and 66.3 degrees to 66.5, 75.4, 69.5 and 61.8 degrees. Without strays the margin is 2 to 3 degrees larger. The planted Miller fault gives 12.1 degrees at tt on the new bench.
 

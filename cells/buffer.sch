@@ -219,18 +219,18 @@ C {lab_pin.sym} 400 2040 0 0 {name=l135 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 440 2040 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {gm for the second pole at 40 pF} 400 2100 0 0 0.2 0.2 {}
 T {Miller compensation} 0 2200 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2300 0 0 {name=C1 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2300 0 0 {name=C1 model=cap_cmim w=21.0e-6 l=21.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2270 0 1 {name=l137 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 0 2330 0 1 {name=l138 sig_type=std_logic lab=compp}
-T {0.6 pF, bandwidth against phase margin at 40 pF} -20 2360 0 0 0.2 0.2 {}
+T {0.67 pF, 60 deg at 40 pF with best-case MIM} -20 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 2300 0 0 {name=R1 w=0.5e-6 l=7.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2270 0 1 {name=l139 sig_type=std_logic lab=compp}
 C {lab_pin.sym} 200 2330 0 1 {name=l140 sig_type=std_logic lab=out}
 T {22 kOhm puts the zero in the left half plane} 180 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2300 0 0 {name=C2 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 2300 0 0 {name=C2 model=cap_cmim w=21.0e-6 l=21.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2270 0 1 {name=l141 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 420 2330 0 1 {name=l142 sig_type=std_logic lab=compn}
-T {0.6 pF, bandwidth against phase margin at 40 pF} 400 2360 0 0 0.2 0.2 {}
+T {0.67 pF, 60 deg at 40 pF with best-case MIM} 400 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 620 2300 0 0 {name=R2 w=0.5e-6 l=7.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 2270 0 1 {name=l143 sig_type=std_logic lab=compn}
 C {lab_pin.sym} 620 2330 0 1 {name=l144 sig_type=std_logic lab=out}

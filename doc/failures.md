@@ -149,7 +149,7 @@ The estimate also left out the buffer and the VR divider, and loaded the OTA wit
 
 **Stability benches on ideal loads.** ota_ac closed the autozero loop through an ideal 2 kOhm onto an ideal 10 pF, and buffer_ac loaded its phase-z case with 1 kOhm and 12 pF. The OTA now drives SZ of the extracted switch array onto C3 of the caps cell, with every switch in its sub-phase a state and the buffer, sensor and caps on the other nodes. With `signoff sim signoff/laurel.toml ota_ac` on commits f27d60a and bff47f1, its phase margin moved from 86.8, 86.9, 86.9 and 86.7 degrees to 86.7, 87.1, 87.1 and 86.3 degrees at tt, ss_cold, ss_hot and ff_cold, with the OTA and the switch array extracted and the buffer and caps as schematics. The buffer now drives the pad switches and SC of the switch array, the bench sensor at x = 0 and the caps cell in sub-phase a, and the output load alone with the array in sub-phase c. In `signoff sim signoff/laurel.toml buffer_ac` on the same commits, the worst case moved from the output load alone to sub-phase a with the strays at maximum (40 pF, input at mid supply), and its margin from 70.3, 79.7, 72.6 and 66.3 degrees to 66.5, 75.4, 69.5 and 61.8 degrees. Without strays the margin is 2 to 3 degrees larger. The planted Miller fault gives 12.1 degrees at tt on the new bench.
 
-**Buffer margin below 60 degrees at two crossings (open).** With the real phase-z load, `signoff sim signoff/crossings.toml buffer_ac` on commit 8451ba5 gave 75.4, 59.8, 61.1, 59.8 and 77.1 degrees at ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs and ff_cold_wcs, each worst at 40 pF with the input at mid supply and the strays at maximum. With the ideal load the same crossings had given 62.2, 64.3 and 62.0 degrees at ff_hot_low, ss_cold_bcs and ss_hot_bcs (Runs outside CI). At bcs the Miller capacitors are about 10 % smaller, and the pads, N and C_att behind the switches take another 3 to 5 degrees. No row runs these corners, and the buffer is left as it is here. In a run on a copy, Miller capacitors of 21 by 21 um in place of 20 by 20 um gave 62.0 and 62.1 degrees at ff_hot_low and ss_hot_bcs, and 500 ns of buffer_recovery at ss_hot against 800 ns. ota_ac stays between 86.3 and 87.1 degrees at the same crossings.
+**Buffer margin below 60 degrees at two crossings.** With the real phase-z load, `signoff sim signoff/crossings.toml buffer_ac` on commit 8451ba5 gave 75.4, 59.8, 61.1, 59.8 and 77.1 degrees at ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs and ff_cold_wcs, each worst at 40 pF with the input at mid supply and the strays at maximum. With the ideal load the same crossings had given 62.2, 64.3 and 62.0 degrees at ff_hot_low, ss_cold_bcs and ss_hot_bcs (Runs outside CI). At bcs the Miller capacitors are about 10 % smaller, and the pads, N and C_att behind the switches take another 3 to 5 degrees. The Miller capacitors are now 21 by 21 um in place of 20 by 20 um, which gives 62.0 and 62.1 degrees at ff_hot_low and ss_hot_bcs (`signoff sim runs/crossings.toml buffer_ac`), 64.7 degrees at ff_cold, and 500 ns of buffer_recovery at ss_hot against 800 ns. The crossings are kept as the rows of that configuration. ota_ac stays between 86.3 and 87.1 degrees at the same crossings.
 
 **Buffer phase margin read a turn too high.** The first run of the new buffer bench gave 457 degrees at ss_cold in sub-phase c. The presets that hold H, N, P and M through 1 GOhm put poles near 10 Hz, where the loop phase passed 180 degrees upwards, so the continuous phase gained a turn. The margin is now taken modulo 360 degrees, in (-180, 180].
 

@@ -8,6 +8,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
 RUN_FOLDER := build/signoff/$(basename $(notdir $(CONFIG)))
@@ -25,7 +26,7 @@ all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
 
-phasegen: build/cells/phasegen.spice
+phasegen: build/cells/phasegen.spice build/phasegen/phasegen_cosim.vvp
 
 # Netlist one leaf cell; xschem writes the top level with its .subckt lines commented out
 build/cells/%.spice: cells/%.sch
@@ -73,6 +74,14 @@ build/cells/phasegen.spice: build/phasegen/phasegen.json scripts/logic_spice.py
 	@mkdir -p build/cells
 	$(PYTHON) scripts/logic_spice.py $< $(CELL_SPICE) --top phasegen -o $@
 	@cat build/phasegen/stat.txt | grep -E 'cells|sg13g2_'
+
+# Compile the same gate netlist for co-simulation in ngspice (d_cosim with Icarus)
+build/phasegen/phasegen_cosim.v: build/phasegen/phasegen.json scripts/logic_cosim.py
+	$(PYTHON) scripts/logic_cosim.py build/phasegen/phasegen.v $(CELL_VERILOG) --top phasegen \
+		--wrapper phasegen_cosim -o $@
+
+build/phasegen/phasegen_cosim.vvp: build/phasegen/phasegen_cosim.v
+	iverilog -o $@ $<
 
 # Place, route and time the phase generator with the stock OpenROAD flow
 flow: phasegen

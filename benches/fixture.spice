@@ -1,8 +1,13 @@
 * Laurel-Balance bench fixture
 
+* The phase generator is kit transistors unless the bench sets logic_cosim=1
+* after this file, which it may only do while vdd_logic is steady.
+.param logic_cosim=0
+
 .include benches/sensor.spice
 .include spice/switches.spice
 .include spice/laurel.spice
+.include spice/phasegen_cosim.spice
 .include build/saves.spice
 
 * supplies through 1 ohm, ramped from zero over 1 us

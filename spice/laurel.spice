@@ -2,8 +2,12 @@
 
 .subckt laurel vs vss vdd_logic ibias clk rst_n pad_a pad_b pad_c vout
 
-* phase generator on the logic rail
+* phase generator on the logic rail, co-simulated in the benches that set logic_cosim
+.if (logic_cosim == 1)
+xlogic clk rst_n a b vdd_logic vss phasegen_cosim
+.else
 xlogic clk rst_n a b vdd_logic vss phasegen
+.endif
 
 * switch network, level shifters and interlocks
 xsw vs vss vdd_logic ibias a b vout vr pad_a pad_b pad_c p m o h switches

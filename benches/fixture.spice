@@ -1,7 +1,9 @@
 * Laurel-Balance bench fixture
 
 * The phase generator is kit transistors unless the bench sets logic_cosim=1
-* after this file, which it may only do while vdd_logic is steady.
+* after this file (spice/phasegen_cosim.spice). ngspice then drops trtol to 1
+* for the XSPICE devices, which nearly doubled the loop's run time, so such
+* a bench sets xtrtol=10 in its control block.
 .param logic_cosim=0
 
 .include benches/sensor.spice

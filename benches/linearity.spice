@@ -2,12 +2,13 @@ Laurel-Balance linearity over x = -0.5 to 0.5
 .include benches/fixture.spice
 .include benches/clock.spice
 
-.param xval=0 stray=1 hold={(1 + xval)/2}
+.param xval=0 stray=1 hold={(1 + xval)/2} logic_cosim=1
 vx x 0 {xval}
 
 .control
 set num_threads=1
 set filetype=binary
+set xtrtol=10
 
 * seven points, each from its own preset
 let point = 1

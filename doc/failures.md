@@ -102,6 +102,42 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 **Static figures read against a dipped supply.** The skew run showed that the loop benches compared Vout at the end-of-i sample, which is taken where si starts to fall about 6 ns after the clock edge, with vs at that same instant. The switch network then draws its edge current through the 1 Ohm of the bench supply, so vs is about 0.35 mV low while Vout still holds, and every static figure read about 0.23 mV high at tt and x = 0.4. The reader now takes vs 50 ns ahead of the sample, and a unit test puts a 20 ns dip after each clock edge.
 
+## Simulation rate
+
+**Loop bench at 3 to 4.4 s of CPU per us.** CI took 32 minutes on 8 cores, and the loop bench alone at tt cost 3.7 to 4.4 s per us depending on the load of the machine. Each part was measured by removing it from a copy of the tt deck that `signoff sim signoff/laurel.toml loop --corner tt` wrote on commit f27d60a (schematic caps and buffer, every drawn cell extracted), one at a time, with runs compared only within one sitting. Rates vary by a fifth between sittings, so each share below is against a run of the unchanged deck made beside it.
+
+| Change to the loop deck at tt | CPU of the 26.1 us run | Share |
+|---|---|---|
+| none (phase generator as 15 kit cells) | 78.0 s, and 96.4 s in another sitting | |
+| phase generator co-simulated (below) | 67.6 s | 13 % |
+| phase generator as ideal A and B sources through the same output resistance | 67.3 s | 13 % |
+| the same, and both level shifters as ideal sources at vs | 56.4 s | 14 % more |
+| clock-loss timer removed, force tied off | 81.0 s against 78.0 s | none found |
+| only vout and vs saved, not the 109 nets of build/saves.spice | 99.8 s against 96.4 s | none |
+| .tran step of 50 ns in place of 10 ns (co-simulated) | 61.8 s against 67.6 s | 9 %, but vm_error_mv moved by 120 uV |
+| `.option klu` (co-simulated) | 70.9 s against 67.6 s | none, 5 % slower |
+| XSPICE devices present and trtol left at ngspice's forced 1 | 5.93 against 3.20 s per us | 85 % slower |
+
+The 10 ns step stays, because ngspice caps its internal step at it and the static figure depends on that. The kit transistors of the phase generator now cost about an eighth of the loop, not the third that the first cut's flip-flops cost, and the rest is the switch network, its level shifters and the analog blocks.
+
+**Co-simulated phase generator.** The benches that read only static figures run the phase generator as its gate netlist in Icarus through ngspice's d_cosim (spice/phasegen_cosim.spice, built by `make phasegen` from the Yosys netlist with the kit's zero-delay cell models). clk and rst_n enter through adc bridges at half of vdd_logic, and A and B leave through switches to vdd_logic and vss, so they follow the logic rail as it ramps. The delay of 0.55 ns and the switches' on resistances (A 4.2 and 6.8 kOhm, B 4.5 and 4.5 kOhm, up and down) were set so that A and B match the kit cells in the loop bench at tt: the 10-90 % edges of A are 0.36 and 0.60 ns against 0.39 and 0.63 ns, those of B 0.38 and 0.40 ns against 0.43 and 0.42 ns, and the delays from clk are within 0.3 ns. The d_cosim port order is not kept, so the wrapper takes one input and one output vector, and the first node of a vector is its top bit. With the kit's cells given Liberty delays inside Icarus, ngspice stopped with "time reversal" errors from the Icarus shim at start-up, so the cells keep their zero-delay models and d_cosim carries the whole delay. ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is present, so every co-simulated bench sets xtrtol=10 (control variable) to keep the deck's trtol.
+
+Both views of the loop bench were run from copies of the decks that `signoff sim signoff/laurel.toml loop` wrote on commit 3536e59 with logic_cosim=1 in benches/loop.spice, once as written and once with logic_cosim=0 (the kit-cell figures at tt are those of commit f27d60a to every digit):
+
+| Figure | tt, kit cells | tt, co-simulated | ff_cold, kit cells | ff_cold, co-simulated |
+|---|---|---|---|---|
+| vm_error_mv | -0.2293 | -0.2590 | 0.0608 | 0.0639 |
+| min_gap_ns | 2.730 | 2.765 | 1.867 | 1.873 |
+| gaps, each of the ten | 2.730 to 3.355 | 2.765 to 3.355, each within 0.05 ns | 1.867 to 2.312 | 1.873 to 2.330, each within 0.03 ns |
+| edge_ns | 16.243 | 16.224 | 11.158 | 11.140 |
+| pulse_ns | 485.83 | 485.48 | 490.26 | 490.09 |
+| overlap_ns, pad_overlap_ns | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| vmax_device_v | 3.3433 | 3.3414 | 3.6551 | 3.6472 |
+| rail_excess_v | 0.0535 (z, 0.30 us) | 0.0416 (B shifter latch, 10.5 us) | 0.0554 (B shifter latch, 2.50 us) | 0.0475 (B shifter latch, 16.5 us) |
+| cpu_s_per_us, runs side by side | 2.99 | 2.59 | 3.15 | 2.77 |
+
+Vout at x = 0.4 moves by 30 uV at tt and 3 uV at ff_cold, about the 33 uV by which trtol 10 against 7 moves it. Ideal A and B sources move it by the same 37 uV at tt. The linearity and step benches were not run both ways. The rail excess and device voltage do not follow. The kit cells leave A low until vdd_logic passes about 0.3 V at power-up, which sets the kick on z at 0.30 us, and at ff_cold the first rise of B after reset kicks the B shifter's latch harder than the co-simulated edge does. The loop bench therefore keeps the kit cells, because the rows switch_gap, switch_edge, switch_pulse, switch_overlap, rail_excess and function are read from it, and so do the model bench's transistor loop, supply, reset and the runs outside CI. The offset, drift, linearity, step and start-up benches run co-simulated (logic_cosim=1), which is about 89 % of the loop time of a whole run.
+
 ## Layout
 
 **Kit vias crowding the small devices.** The first DRC run of the level shifter found Metal2 islands under the minimum area (M2.d) on the source contacts of the 0.6 um devices, and Metal2 0.06 um from the gate pad (M2.b) on the contacts of the thin-oxide input inverter. The kit's generator puts a via on every contact. Now only the drain of a wide thick-oxide device takes the kit's via. Every other drain leaves through an m1 tail and a via1 of its own, with its m2 drawn 0.3 um wide to meet M2.d, and the sources run to their rails in m1.

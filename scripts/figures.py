@@ -36,6 +36,10 @@ TOP_INSTANCE = "xdut vs 0 vdd_logic ibias clk rst_n pad_a pad_b pad_c vout laure
 SWITCH_PATH = "xdut.xsw"
 # blocks whose largest device voltage is printed on its own
 BLOCKS = {"xdut.xlogic": "logic", "xdut.xsw": "switches", "xdut.xota": "ota", "xdut.xbuf": "buffer"}
+# parameter of the top level that runs the phase generator co-simulated, and
+# the instance whose kit-cell nets the raw file then lacks
+LOGIC_VIEW = "logic_cosim"
+LOGIC_PATH = "xdut.xlogic"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 GROUND = {"0", "gnd", "vss"}
@@ -463,8 +467,19 @@ def spice_lines(path):
             for line in lines]
 
 
-def read_subckts(paths):
-    """Subcircuits of several files as name -> (ports, element lines)."""
+def condition(line, parameters, path):
+    """Truth of an `.if (name == value)` line for the given parameters."""
+    match = re.fullmatch(r"\.if\s*\(\s*(\w+)\s*==\s*([-+.\w]+)\s*\)", line)
+    if not match:
+        raise BenchError(f"{path}: cannot read {line}")
+    name, value = match.groups()
+    if name not in parameters:
+        raise BenchError(f"{path}: {line} needs the parameter {name}")
+    return float(parameters[name]) == float(value)
+
+
+def read_subckts(paths, parameters=None):
+    """Subcircuits of several files as name -> (ports, element lines), `.if` blocks decided by parameters."""
     subckts, current = {}, None
     pending, seen = list(paths), set()
     while pending:
@@ -472,8 +487,22 @@ def read_subckts(paths):
         if os.path.abspath(path) in seen:
             continue
         seen.add(os.path.abspath(path))
+        branches = []
         for line in spice_lines(path):
             words = line.split()
+            if words[0] == ".if":
+                branches.append(condition(line, parameters or {}, path))
+                continue
+            if words[0] in (".else", ".endif"):
+                if not branches:
+                    raise BenchError(f"{path}: {words[0]} without .if")
+                if words[0] == ".else":
+                    branches[-1] = not branches[-1]
+                else:
+                    branches.pop()
+                continue
+            if not all(branches):
+                continue
             if words[0] == ".include":
                 included = line.split(None, 1)[1]
                 pending.append(included if os.path.isabs(included)
@@ -496,6 +525,8 @@ def read_subckts(paths):
                 current = None
             elif current is not None and not words[0].startswith("."):
                 current[2].append(words)
+        if branches:
+            raise BenchError(f"{path}: .if without .endif")
     return subckts
 
 
@@ -548,13 +579,18 @@ def flatten(subckts, model, path, nets, devices):
     return devices
 
 
-def ip_devices(folder, root=None, cell_paths=None):
-    """Every device under xdut with the nets of its terminals, named as ngspice names them."""
+def ip_devices(folder, root=None, cell_paths=None, cosim=False):
+    """Every device under xdut with the nets of its terminals, named as ngspice names them.
+
+    cosim picks the view of the phase generator that the top level's `.if`
+    on LOGIC_VIEW selects, kit cells or co-simulated gates.
+    """
     root = root or PROJECT_ROOT
     cell_paths = cell_paths or [os.path.join(folder, "cells.spice")]
-    subckts = read_subckts(list(cell_paths) + [os.path.join(root, "spice", "switches.spice"),
-                                               os.path.join(root, "spice", "laurel.spice")]
-                           + ([KIT_CELLS] if os.path.exists(KIT_CELLS) else []))
+    spice = [os.path.join(root, "spice", name) for name in ("switches.spice", "laurel.spice", "phasegen_cosim.spice")]
+    subckts = read_subckts(list(cell_paths) + [path for path in spice if os.path.exists(path)]
+                           + ([KIT_CELLS] if os.path.exists(KIT_CELLS) else []),
+                           {LOGIC_VIEW: int(cosim)})
     top = TOP_INSTANCE.split()
     top_nets = ["0" if node in GROUND else node for node in top[1:-1]]
     devices = flatten(subckts, top[-1], top[0], top_nets, [])
@@ -622,10 +658,18 @@ def merge_stress(stresses):
 
 
 # one transient run
-def summarize_run(path, devices, sampled, window=(TIMING_FROM, FIRST_SAMPLE)):
-    """Samples, gate timing and device voltages of one raw file, timed over window (start, origin)."""
+def summarize_run(path, views, sampled, window=(TIMING_FROM, FIRST_SAMPLE)):
+    """Samples, gate timing and device voltages of one raw file, timed over window (start, origin).
+
+    views gives the device list for the kit-cell view (False) and the
+    co-simulated view (True) of the phase generator. A run of the kit cells
+    holds the saved nets under LOGIC_PATH, and a co-simulated run none.
+    """
     time, vectors = read_raw(path)
-    progress(f"{os.path.basename(path)}: {len(vectors)} vectors, {len(time)} points to {time[-1] * 1e6:.2f} us")
+    cosim = not any(name.startswith(LOGIC_PATH + ".") for name in vectors)
+    devices = views(cosim)
+    progress(f"{os.path.basename(path)}: {len(vectors)} vectors, {len(time)} points to {time[-1] * 1e6:.2f} us, "
+             f"phase generator {'co-simulated' if cosim else 'as kit cells'}")
     supply = node_voltage(vectors, "vs", len(time))
     gates = {net: [node_voltage(vectors, f"{SWITCH_PATH}.{net}", len(time)),
                    supply - node_voltage(vectors, f"{SWITCH_PATH}.{COMPLEMENTS[net]}", len(time))]
@@ -1163,10 +1207,16 @@ def bench_figures(name, folder, root=None):
     if "post" in bench:
         return bench["post"](folder)
     check_finished(os.path.join(folder, "run.log"))
-    devices = without_extracted_nets(ip_devices(folder, root), saved_nets(root))
-    progress(f"{len(devices)} devices under xdut")
+    saved, found = saved_nets(root), {}
+
+    def views(cosim):
+        if cosim not in found:
+            found[cosim] = without_extracted_nets(ip_devices(folder, root, cosim=cosim), saved)
+            progress(f"{len(found[cosim])} devices under xdut")
+        return found[cosim]
+
     windows = bench.get("windows", {})
-    runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), devices, x is not None,
+    runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), views, x is not None,
                                windows.get(run, (TIMING_FROM, FIRST_SAMPLE)))
             for run, x in bench["runs"]}
     figures = bench["figures"](bench, runs) if "figures" in bench else {}

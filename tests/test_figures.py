@@ -607,6 +607,26 @@ def test_stress_of_several_runs_takes_the_worst_in_either_order():
         assert merged["ota"] == (3.1, "o2", 1e-6) and merged["excess"] == (-0.2, "n2", 4e-6)
 
 
+def test_each_view_of_the_phase_generator(tmp_path):
+    laurel = LAUREL.replace("xota vs vss pad_c vout other",
+                            ".if (logic_cosim == 1)\nxota vs vss pad_c vout gates\n.else\n"
+                            "xota vs vss pad_c vout other\n.endif")
+    cells = CELLS + ".subckt gates vs vss in out\nagate [in] [out] digital\nxpin in vss cparasitic c=5f\n.ends\n"
+    netlists(tmp_path, cells=cells, laurel=laurel)
+    kit = dict(figures.ip_devices(str(tmp_path), str(tmp_path)))
+    cosim = dict(figures.ip_devices(str(tmp_path), str(tmp_path), cosim=True))
+    assert kit["xdut.xota.xmo"] == ["vout", "pad_c", "0", "0"] and "xdut.xota.xpin" not in kit
+    assert cosim["xdut.xota.xpin"] == ["pad_c", "0"] and "xdut.xota.xmo" not in cosim
+
+    # an unknown parameter or an unclosed block fails
+    (tmp_path / "spice" / "laurel.spice").write_text(laurel.replace("logic_cosim", "other_view"))
+    with pytest.raises(BenchError):
+        figures.ip_devices(str(tmp_path), str(tmp_path))
+    (tmp_path / "spice" / "laurel.spice").write_text(laurel.replace(".endif\n", ""))
+    with pytest.raises(BenchError):
+        figures.ip_devices(str(tmp_path), str(tmp_path))
+
+
 def test_flattener_fails_on_what_it_cannot_read(tmp_path):
     with pytest.raises(BenchError):
         netlists(tmp_path, cells=CELLS.replace("sg13_hv_nmos", "nokit"))

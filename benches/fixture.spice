@@ -22,7 +22,7 @@ rlogic vl_source vdd_logic 1
 
 * bias current drawn out of ibias, ramped with the supply or late (bias_on)
 .param bias_on=0
-ibias ibias 0 pwl(0 0 {bias_on} 0 {bias_on + 1u} 10u)
+ibias ibias 0 pwl(0 0 {bias_on + 1p} 0 {bias_on + 1u} 10u)
 rbias ibias 0 10meg
 
 * sensor with its strays, driven by the displacement node x

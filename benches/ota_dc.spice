@@ -11,16 +11,18 @@ vref ref 0 {vdd/2}
 * The loop sets inm for zero output current. Its 1 F filter opens it above 1 uHz, so the
 * 1 Hz AC run reads gm with the output held.
 vinp inp ref dc 0 ac 1
-vout out 0 {vdd/2}
+vsweep sweep 0 {vdd/2}
+vout out sweep 0
 bzero zero_drive ref v = 0.3*tanh(3e9*i(vout))
 rzero zero_drive inm 1meg
 czero inm ref 1
 xdut vs vss ibias inp inm out vr ota
 
 * copies with the input common mode at VR - 0.4 V and VR + 0.4 V
+* Each output hangs on sweep through its own zero-volt source, so the sweep moves all three.
 vref_low ref_low 0 {vdd/2 - 0.4}
 vinp_low inp_low ref_low dc 0 ac 1
-vout_low out_low 0 {vdd/2}
+vout_low out_low sweep 0
 bzero_low zero_drive_low ref_low v = 0.3*tanh(3e9*i(vout_low))
 rzero_low zero_drive_low inm_low 1meg
 czero_low inm_low ref_low 1
@@ -31,7 +33,7 @@ xdut_low vs_low vss ibias_low inp_low inm_low out_low vr_low ota
 
 vref_high ref_high 0 {vdd/2 + 0.4}
 vinp_high inp_high ref_high dc 0 ac 1
-vout_high out_high 0 {vdd/2}
+vout_high out_high sweep 0
 bzero_high zero_drive_high ref_high v = 0.3*tanh(3e9*i(vout_high))
 rzero_high zero_drive_high inm_high 1meg
 czero_high inm_high ref_high 1
@@ -39,6 +41,28 @@ vsupply_high vs_high 0 {vdd}
 ibias_high ibias_high vss 10u
 rbias_high ibias_high vss 10meg
 xdut_high vs_high vss ibias_high inp_high inm_high out_high vr_high ota
+
+* Vdsat of the PMOS sources
+* Each probe is a kit device of the size of MSRCP and MSRCM held at the gate and
+* drain voltages of one source's own nets, so its vdss reads the same on the
+* extracted netlist, whose devices are renumbered. It has its own supply so that
+* supply_ua stays the OTA's alone.
+vprobe_supply probe_vs 0 {vdd}
+egate gate 0 xdut.bias_p 0 1
+edrain_p drain_p 0 xdut.fold_p 0 1
+xsource_p drain_p gate probe_vs probe_vs sg13_hv_pmos w=64u l=2u ng=4 m=1
+edrain_m drain_m 0 xdut.fold_m 0 1
+xsource_m drain_m gate probe_vs probe_vs sg13_hv_pmos w=64u l=2u ng=4 m=1
+egate_low gate_low 0 xdut_low.bias_p 0 1
+edrain_p_low drain_p_low 0 xdut_low.fold_p 0 1
+xsource_p_low drain_p_low gate_low probe_vs probe_vs sg13_hv_pmos w=64u l=2u ng=4 m=1
+edrain_m_low drain_m_low 0 xdut_low.fold_m 0 1
+xsource_m_low drain_m_low gate_low probe_vs probe_vs sg13_hv_pmos w=64u l=2u ng=4 m=1
+egate_high gate_high 0 xdut_high.bias_p 0 1
+edrain_p_high drain_p_high 0 xdut_high.fold_p 0 1
+xsource_p_high drain_p_high gate_high probe_vs probe_vs sg13_hv_pmos w=64u l=2u ng=4 m=1
+edrain_m_high drain_m_high 0 xdut_high.fold_m 0 1
+xsource_m_high drain_m_high gate_high probe_vs probe_vs sg13_hv_pmos w=64u l=2u ng=4 m=1
 
 .control
 set num_threads=1
@@ -80,7 +104,8 @@ echo "gm_cm_high_us = $&gm_high"
 
 * sweep the forced output and find the input for zero current
 echo "ota_dc: output sweep"
-dc vout $edge_low $edge_high 5m
+save all @n.xsource_p.nsg13_hv_pmos[vdss] @n.xsource_m.nsg13_hv_pmos[vdss] @n.xsource_p_low.nsg13_hv_pmos[vdss] @n.xsource_m_low.nsg13_hv_pmos[vdss] @n.xsource_p_high.nsg13_hv_pmos[vdss] @n.xsource_m_high.nsg13_hv_pmos[vdss]
+dc vsweep $edge_low $edge_high 5m
 meas dc input_low find v(inm) at=$range_low
 meas dc input_mid find v(inm) at=$range_mid
 meas dc input_high find v(inm) at=$range_high
@@ -101,5 +126,15 @@ let a0_edge_low = -20*log10(slope_low)
 let a0_edge_high = -20*log10(slope_high)
 echo "a0_edge_low_db = $&a0_edge_low"
 echo "a0_edge_high_db = $&a0_edge_high"
+
+* smallest Vds - Vdsat of the sources over 0.1 to 0.9 of vs, all three common modes
+let margin = 1e3*min((v(vs) - v(xdut.fold_p)) - abs(@n.xsource_p.nsg13_hv_pmos[vdss]), (v(vs) - v(xdut.fold_m)) - abs(@n.xsource_m.nsg13_hv_pmos[vdss]))
+let margin_low = 1e3*min((v(vs_low) - v(xdut_low.fold_p)) - abs(@n.xsource_p_low.nsg13_hv_pmos[vdss]), (v(vs_low) - v(xdut_low.fold_m)) - abs(@n.xsource_m_low.nsg13_hv_pmos[vdss]))
+let margin_high = 1e3*min((v(vs_high) - v(xdut_high.fold_p)) - abs(@n.xsource_p_high.nsg13_hv_pmos[vdss]), (v(vs_high) - v(xdut_high.fold_m)) - abs(@n.xsource_m_high.nsg13_hv_pmos[vdss]))
+meas dc margin_mid min margin from=$gain_low to=$gain_high
+meas dc margin_cm_low min margin_low from=$gain_low to=$gain_high
+meas dc margin_cm_high min margin_high from=$gain_low to=$gain_high
+let source_margin = min(margin_mid, min(margin_cm_low, margin_cm_high))
+echo "source_margin_mv = $&source_margin"
 .endc
 .end

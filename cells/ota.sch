@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -20 60 0 0 {name=l15 lab=bias_n}
 C {lab_pin.sym} 20 60 0 1 {name=l16 lab=vss}
 T {2.5 uA into bias_p} 60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MBIASP l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MBIASP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=bias_p}
 C {lab_pin.sym} 20 190 0 1 {name=l18 lab=vs}
 C {lab_pin.sym} -20 220 0 0 {name=l19 lab=bias_p}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 20 410 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 380 0 0 {name=l23 lab=bias_n}
 C {lab_pin.sym} 20 380 0 1 {name=l24 lab=vss}
 T {2.5 uA into cascode_p} 60 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 540 0 0 {name=MBIASPC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 540 0 0 {name=MBIASPC l=2u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l25 lab=cascode_p}
 C {lab_pin.sym} 20 510 0 1 {name=l26 lab=vs}
 C {lab_pin.sym} -20 540 0 0 {name=l27 lab=cascode_p}
 C {lab_pin.sym} 20 540 0 1 {name=l28 lab=vs}
-T {wide so MSRCP and MSRCM keep 0.15 to 0.20 V and the output reaches 0.9 of vs at 3.0 V} 60 530 0 0 0.15 0.15 {}
+T {leaves MSRCP and MSRCM 55 to 75 mV above their Vdsat} 60 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MFEEDNC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l29 lab=cascode_n}
 C {lab_pin.sym} 20 670 0 1 {name=l30 lab=vs}
@@ -87,25 +87,25 @@ C {lab_pin.sym} 480 220 0 0 {name=l47 lab=bias_n}
 C {lab_pin.sym} 520 220 0 1 {name=l48 lab=vss}
 T {12 uA, wide so it stays saturated at inp = VR - 0.4 V} 560 210 0 0 0.15 0.15 {}
 T {Folded cascode} 1000 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=MSRCP l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -420 0 0 {name=MSRCP l=2u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -390 0 1 {name=l49 lab=fold_p}
 C {lab_pin.sym} 1020 -450 0 1 {name=l50 lab=vs}
 C {lab_pin.sym} 980 -420 0 0 {name=l51 lab=bias_p}
 C {lab_pin.sym} 1020 -420 0 1 {name=l52 lab=vs}
-T {8.9 uA, wide for a low Vdsat at the top of the range} 1060 -430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -420 0 0 {name=MSRCM l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8.9 uA, wide for a low Vdsat} 1060 -430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -420 0 0 {name=MSRCM l=2u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -390 0 1 {name=l53 lab=fold_m}
 C {lab_pin.sym} 1420 -450 0 1 {name=l54 lab=vs}
 C {lab_pin.sym} 1380 -420 0 0 {name=l55 lab=bias_p}
 C {lab_pin.sym} 1420 -420 0 1 {name=l56 lab=vs}
 T {matched to MSRCP} 1460 -430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=MCASPP l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=MCASPP l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l57 lab=mirror}
 C {lab_pin.sym} 1020 -290 0 1 {name=l58 lab=fold_p}
 C {lab_pin.sym} 980 -260 0 0 {name=l59 lab=cascode_p}
 C {lab_pin.sym} 1020 -260 0 1 {name=l60 lab=vs}
-T {2.6 uA, wide for headroom, shared drains} 1060 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -260 0 0 {name=MCASPM l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2.6 uA, wide for headroom at the top of the range} 1060 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -260 0 0 {name=MCASPM l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l61 lab=out}
 C {lab_pin.sym} 1420 -290 0 1 {name=l62 lab=fold_m}
 C {lab_pin.sym} 1380 -260 0 0 {name=l63 lab=cascode_p}

@@ -31,14 +31,14 @@ set rows {
         {MSINKP_2 8 4 1 top} {MCASNP 8 2 1 bottom} {MCASNM 8 2 1 bottom}
         {SINK_DUMMY_2 8 2 1 top}}}
     {cascode p {
-        {CASCODE_DUMMY_1 8 1 1 top} {MCASPP_1 8 1 1 top} {MCASPM 8 1 2 top}
-        {MCASPP_2 8 1 1 top} {CASCODE_DUMMY_2 8 1 1 top}}}
+        {CASCODE_DUMMY_1 8 1 1 top} {MCASPP_1 8 1 2 top} {MCASPM 8 1 4 top}
+        {MCASPP_2 8 1 2 top} {CASCODE_DUMMY_2 8 1 1 top}}}
     {source p {
-        {SOURCE_DUMMY_1 8 2 1 top} {MSRCP_1 8 2 2 top} {MSRCM 8 2 4 top}
-        {MSRCP_2 8 2 2 top} {SOURCE_DUMMY_2 8 2 1 top}}}
+        {SOURCE_DUMMY_1 16 2 1 top} {MSRCP_1 16 2 2 top} {MSRCM 16 2 4 top}
+        {MSRCP_2 16 2 2 top} {SOURCE_DUMMY_2 16 2 1 top}}}
     {bias_p p {
         {MREF 4 2 1 top} {MFEEDN 2 2 1 top} {MFEEDNC 1 2 1 top}
-        {MBIASPC 4 2 1 top} {MBIASP 10 2 1 top}}}
+        {MBIASPC 3.5 2 1 top} {MBIASP 10 2 2 top}}}
 }
 
 # Tracks over each row: net, offset from the row centre, and the contacts it
@@ -62,10 +62,10 @@ set tracks {
         {out -1.8 {MCASNM 1}}}
     cascode {
         {vs 0 {CASCODE_DUMMY_1 0 CASCODE_DUMMY_1 1 CASCODE_DUMMY_2 0 CASCODE_DUMMY_2 1}}
-        {fold_p 1.8 {MCASPP_1 1 MCASPP_2 0}}
-        {fold_m -1.8 {MCASPM 1}}
-        {mirror 2.7 {MCASPP_1 0 MCASPP_2 1}}
-        {out -2.7 {MCASPM 0 MCASPM 2}}}
+        {fold_p 1.8 {MCASPP_1 0 MCASPP_1 2 MCASPP_2 0 MCASPP_2 2}}
+        {fold_m -1.8 {MCASPM 0 MCASPM 2 MCASPM 4}}
+        {mirror 2.7 {MCASPP_1 1 MCASPP_2 1}}
+        {out -2.7 {MCASPM 1 MCASPM 3}}}
     source {
         {vs 0 {SOURCE_DUMMY_1 0 SOURCE_DUMMY_1 1 MSRCP_1 1 MSRCM 1 MSRCM 3 MSRCP_2 1 SOURCE_DUMMY_2 0 SOURCE_DUMMY_2 1}}
         {fold_p 1.8 {MSRCP_1 0 MSRCP_1 2 MSRCP_2 0 MSRCP_2 2}}
@@ -90,7 +90,7 @@ set gate_lines {
 set ties {
     MBIASN 0 MBIASNC 0 PAIR_DUMMY_1 1 PAIR_DUMMY_2 0 SINK_DUMMY_1 1 SINK_DUMMY_2 1
     CASCODE_DUMMY_1 1 CASCODE_DUMMY_2 0 SOURCE_DUMMY_1 1 SOURCE_DUMMY_2 0
-    MREF 0 MBIASPC 0 MBIASP 0
+    MREF 0 MBIASPC 0 MBIASP 0 MBIASP 2
 }
 
 # Vertical m4 spines, one per net that leaves a row

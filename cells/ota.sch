@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l25 lab=cascode_p}
 C {lab_pin.sym} 20 510 0 1 {name=l26 lab=vs}
 C {lab_pin.sym} -20 540 0 0 {name=l27 lab=cascode_p}
 C {lab_pin.sym} 20 540 0 1 {name=l28 lab=vs}
-T {leaves MSRCP and MSRCM 55 to 75 mV above their Vdsat} 60 530 0 0 0.15 0.15 {}
+T {leaves MSRCP and MSRCM at least 55 mV above their Vdsat} 60 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MFEEDNC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l29 lab=cascode_n}
 C {lab_pin.sym} 20 670 0 1 {name=l30 lab=vs}

@@ -159,4 +159,4 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 At 6u the sources come out of saturation at every output level, and the OTA's gain falls across the whole range. The width kept is 4u, which leaves 0.15 to 0.20 V across the sources over the corners. The tail-slip fault still fails model_agreement at ss_hot with it (5.78 mV).
 
-**Tail slip caught only through the model.** With the tail slip planted, Vout at x = 0.4 moved by 16 to 43 mV on transistors, but the fault was judged only on model_agreement, which it failed at ss_hot alone. It now has a second entry on the function row. On a patched copy of commit 42642ad, with the OTA's sources re-biased, `signoff sim signoff/laurel.toml loop --corner CORNER` read vm_error_mv of -22.1, -16.6, -31.7 and -15.7 mV at tt, ss_cold, ss_hot and ff_cold against ±15 mV, so every corner fails the function row, ss_cold and ff_cold by less than 2 mV. The clean loop read 0.08, 0.03, -0.73 and 0.24 mV. At ss_hot gm fell from 67.9 to 12.2 uS, and model_agreement still failed with 4.83 mV (`signoff sim signoff/laurel.toml model --corner ss_hot` on the same copy).
+**Tail slip caught only through the model.** With the tail slip planted, Vout at x = 0.4 moved by 16 to 33 mV on transistors (the run of commit 9f14aa1 above), but the fault was judged only on model_agreement, which it failed at ss_hot alone. It now has a second entry on the function row. On a patched copy of commit 42642ad, with the OTA's sources re-biased, `signoff sim signoff/laurel.toml loop --corner CORNER` read vm_error_mv of -22.1, -16.6, -31.7 and -15.7 mV at tt, ss_cold, ss_hot and ff_cold against ±15 mV, so every corner fails the function row, ss_cold and ff_cold by less than 2 mV. The clean loop read 0.08, 0.03, -0.73 and 0.24 mV. At ss_hot gm fell from 67.9 to 12.2 uS, and model_agreement still failed with 4.83 mV (`signoff sim signoff/laurel.toml model --corner ss_hot` on the same copy).

@@ -23,7 +23,7 @@ benches/ota_dc.spice prints the smallest margin as source_margin_mv, over an out
 | ss_hot | -17.1 | 56.8 | 0.072 | 0.021 |
 | ff_cold | 0.7 | 64.8 | 0.123 | 0.081 |
 
-In 16 mismatch samples at tt (`signoff sim signoff/laurel.toml ota_dc --corner tt --samples 16` on commit 42642ad) the output error stays between 0.029 and 0.042 mV and the margin between 54.9 and 66.5 mV. The same 16 samples at the other corners, which the row does not judge, keep the error within 0.093 mV (ff_cold) and the margin above 49.5 mV (ss_hot). Each probe draws its own mismatch, which moves its vdss by about a millivolt against that of the device it stands for.
+In 16 mismatch samples at tt (`signoff sim signoff/laurel.toml ota_dc --corner tt --samples 16` on commit 42642ad) the output error stays between 0.029 and 0.042 mV and the margin between 54.9 and 66.5 mV. The same 16 samples at the other corners, which the row does not judge, keep the error within 0.093 mV (ff_cold) and the margin above 49.5 mV (ss_hot). Each probe draws its own mismatch, and in three samples at tt on the schematic its margin differed from that of the device it stands for by less than 0.3 mV.
 
 ## Output buffer
 

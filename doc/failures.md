@@ -12,7 +12,7 @@ Each entry gives what was seen, its cause and the fix. Figures come from schemat
 
 **Output error at the top of the range at ff_cold.** The error reached 0.158 mV at 0.8·vs although every gds stayed small. Impact ionisation in the HV NMOS cascode above 2 V of Vds draws substrate current that gds does not show, and it is strongest when cold. Halving the output-branch current to 2.7 uA and drawing the NMOS cascode at L = 2u gives 0.083 mV.
 
-**PMOS sources at the edge of triode.** The sources MSRCP and MSRCM (32u/2u) had between 17 mV less and 1 mV more Vds than their Vdsat over the output range, and ota_output_error read 0.123 mV at ff_cold with no mismatch drawn. Their Vds is the Vsg of the cascode bias diode MBIASPC less the Vsg of the cascodes, and MBIASPC had been widened to leave the cascodes room at 0.9 of vs (Model, wide INL at ss_hot). The sources are now 64u/2u with a 20u/2u bias diode MBIASP, which keeps their current and lowers their Vdsat. The PMOS cascodes are 32u/1u, which lowers their Vsg, so the sources get more Vds and the cascodes more room above the output. With MBIASPC still at 4u/2u this left 43 to 52 mV, and MBIASPC at 3.5u/2u gives 57 to 66 mV. The narrower diode gives back part of the headroom that was gained for the wide INL, but the wider cascodes more than return it. At ss_hot the OTA's input error at 0.9 of vs is -0.24 mV against -0.62 mV before, and inl_wide_pct fell from 0.043 % to 0.015 % (`signoff sim signoff/laurel.toml model --corner ss_hot` on commit 5c5b7aa).
+**PMOS sources at the edge of triode.** The sources MSRCP and MSRCM (32u/2u) had between 17 mV less and 1 mV more Vds than their Vdsat over the output range, and ota_output_error read 0.123 mV at ff_cold with no mismatch drawn. Their Vds is the Vsg of the cascode bias diode MBIASPC less the Vsg of the cascodes, and MBIASPC had been widened to leave the cascodes room at 0.9 of vs (Model, wide INL at ss_hot). The sources are now 64u/2u with a 20u/2u bias diode MBIASP, which keeps their current and lowers their Vdsat. The PMOS cascodes are 32u/1u, which lowers their Vsg, so the sources get more Vds and the cascodes more room above the output. With MBIASPC still at 4u/2u this left 43 to 52 mV in a sweep of the schematic, and MBIASPC at 3.5u/2u gives 57 to 66 mV. The narrower diode gives back part of the headroom that was gained for the wide INL, but the wider cascodes more than return it. At ss_hot the OTA's input error at 0.9 of vs is -0.24 mV against -0.62 mV before, and inl_wide_pct fell from 0.043 % to 0.015 % (`signoff sim signoff/laurel.toml model --corner ss_hot` on commit 5c5b7aa).
 
 benches/ota_dc.spice prints the smallest margin as source_margin_mv, over an output of 0.1 to 0.9 of vs and an input common mode of VR and VR ± 0.4 V. The extracted OTA has other device names, so the bench holds a kit device of the sources' size at the voltages of the nets bias_p, fold_p and fold_m and reads its vdss. On the schematic this reads the same as the sources' own vdss. The figures below are from `signoff run signoff/ota.toml` on commit 5c5b7aa (extracted layout) and from the same bench, with its probes at 32u, on the schematic of commit f27d60a. A DC run gives the same figures on the schematic and on the extracted layout.
 

@@ -8,7 +8,6 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 PYTHON ?= python3
 CONFIG := signoff/laurel.toml
 RUN_FOLDER := build/signoff/$(basename $(notdir $(CONFIG)))
@@ -26,7 +25,7 @@ all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
 
-phasegen: build/cells/phasegen.spice build/phasegen/phasegen_cosim.vvp
+phasegen: build/cells/phasegen.spice build/cells/phasegen_digital.spice
 
 # Netlist one leaf cell; xschem writes the top level with its .subckt lines commented out
 build/cells/%.spice: cells/%.sch
@@ -39,7 +38,7 @@ build/cells/%.spice: cells/%.sch
 # List the nets of the IP that the transient benches save
 saves: build/saves.spice
 
-build/saves.spice: $(NETLISTS) build/cells/phasegen.spice spice/switches.spice spice/laurel.spice spice/phasegen_cosim.spice scripts/figures.py
+build/saves.spice: $(NETLISTS) build/cells/phasegen.spice spice/switches.spice spice/laurel.spice build/cells/phasegen_digital.spice scripts/figures.py
 	$(PYTHON) scripts/figures.py saves $(NETLISTS) build/cells/phasegen.spice > $@
 
 # Draw a leaf cell with its Magic script
@@ -75,13 +74,9 @@ build/cells/phasegen.spice: build/phasegen/phasegen.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $(CELL_SPICE) --top phasegen -o $@
 	@cat build/phasegen/stat.txt | grep -E 'cells|sg13g2_'
 
-# Compile the same gate netlist for co-simulation in ngspice (d_cosim with Icarus)
-build/phasegen/phasegen_cosim.v: build/phasegen/phasegen.json scripts/logic_cosim.py
-	$(PYTHON) scripts/logic_cosim.py build/phasegen/phasegen.v $(CELL_VERILOG) --top phasegen \
-		--wrapper phasegen_cosim -o $@
-
-build/phasegen/phasegen_cosim.vvp: build/phasegen/phasegen_cosim.v
-	iverilog -o $@ $<
+# Write the same gates as XSPICE digital gates for the static benches
+build/cells/phasegen_digital.spice: build/cells/phasegen.spice scripts/logic_xspice.py
+	$(PYTHON) scripts/logic_xspice.py $< --top phasegen --name phasegen_digital -o $@
 
 # Place, route and time the phase generator with the stock OpenROAD flow
 flow: phasegen

@@ -1,15 +1,16 @@
 * Laurel-Balance bench fixture
 
-* The phase generator is kit transistors unless the bench sets logic_cosim=1
-* after this file (spice/phasegen_cosim.spice). ngspice then drops trtol to 1
-* for the XSPICE devices, which nearly doubled the loop's run time, so such
-* a bench sets xtrtol=10 in its control block.
-.param logic_cosim=0
+* The phase generator is kit transistors unless the bench sets logic_digital=1
+* after this file, which runs its gates as XSPICE digital gates
+* (build/cells/phasegen_digital.spice). ngspice then drops trtol to 1 for the
+* XSPICE devices, which nearly doubled the loop's run time, so such a bench
+* sets xtrtol=10 in its control block.
+.param logic_digital=0
 
 .include benches/sensor.spice
 .include spice/switches.spice
 .include spice/laurel.spice
-.include spice/phasegen_cosim.spice
+.include build/cells/phasegen_digital.spice
 .include build/saves.spice
 
 * supplies through 1 ohm, ramped from zero over 1 us

@@ -2,7 +2,7 @@ Laurel-Balance linearity over x = -0.5 to 0.5
 .include benches/fixture.spice
 .include benches/clock.spice
 
-.param xval=0 stray=1 hold={(1 + xval)/2} logic_cosim=1
+.param xval=0 stray=1 hold={(1 + xval)/2} logic_digital=1
 vx x 0 {xval}
 
 .control

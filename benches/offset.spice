@@ -2,7 +2,7 @@ Laurel-Balance output offset at x = 0
 .include benches/fixture.spice
 .include benches/clock.spice
 
-.param xval=0 stray=1 hold=0.5 logic_cosim=1
+.param xval=0 stray=1 hold=0.5 logic_digital=1
 vx x 0 {xval}
 
 .control

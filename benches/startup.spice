@@ -2,7 +2,7 @@ Laurel-Balance start-up from either rail
 .include benches/fixture.spice
 .include benches/clock.spice
 
-.param xval=0.5 stray=0 hold=0 logic_cosim=1
+.param xval=0.5 stray=0 hold=0 logic_digital=1
 vx x 0 {xval}
 
 .control

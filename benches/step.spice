@@ -3,7 +3,7 @@ Laurel-Balance step of x from 0 to 0.4
 .include benches/clock.spice
 
 * the step lands in mid a, where the gaps hold no field
-.param stray=1 hold=0.5 logic_cosim=1
+.param stray=1 hold=0.5 logic_digital=1
 vx x 0 pwl(0 0 12.25u 0 12.26u 0.4)
 
 .control

@@ -36,9 +36,9 @@ TOP_INSTANCE = "xdut vs 0 vdd_logic ibias clk rst_n pad_a pad_b pad_c vout laure
 SWITCH_PATH = "xdut.xsw"
 # blocks whose largest device voltage is printed on its own
 BLOCKS = {"xdut.xlogic": "logic", "xdut.xsw": "switches", "xdut.xota": "ota", "xdut.xbuf": "buffer"}
-# parameter of the top level that runs the phase generator co-simulated, and
+# parameter of the top level that runs the phase generator as digital gates, and
 # the instance whose kit-cell nets the raw file then lacks
-LOGIC_VIEW = "logic_cosim"
+LOGIC_VIEW = "logic_digital"
 LOGIC_PATH = "xdut.xlogic"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -579,18 +579,19 @@ def flatten(subckts, model, path, nets, devices):
     return devices
 
 
-def ip_devices(folder, root=None, cell_paths=None, cosim=False):
+def ip_devices(folder, root=None, cell_paths=None, digital=False):
     """Every device under xdut with the nets of its terminals, named as ngspice names them.
 
-    cosim picks the view of the phase generator that the top level's `.if`
-    on LOGIC_VIEW selects, kit cells or co-simulated gates.
+    digital picks the view of the phase generator that the top level's `.if`
+    on LOGIC_VIEW selects, kit cells or digital gates.
     """
     root = root or PROJECT_ROOT
     cell_paths = cell_paths or [os.path.join(folder, "cells.spice")]
-    spice = [os.path.join(root, "spice", name) for name in ("switches.spice", "laurel.spice", "phasegen_cosim.spice")]
+    spice = [os.path.join(root, "spice", name) for name in ("switches.spice", "laurel.spice")]
+    spice.append(os.path.join(root, "build", "cells", "phasegen_digital.spice"))
     subckts = read_subckts(list(cell_paths) + [path for path in spice if os.path.exists(path)]
                            + ([KIT_CELLS] if os.path.exists(KIT_CELLS) else []),
-                           {LOGIC_VIEW: int(cosim)})
+                           {LOGIC_VIEW: int(digital)})
     top = TOP_INSTANCE.split()
     top_nets = ["0" if node in GROUND else node for node in top[1:-1]]
     devices = flatten(subckts, top[-1], top[0], top_nets, [])
@@ -662,14 +663,14 @@ def summarize_run(path, views, sampled, window=(TIMING_FROM, FIRST_SAMPLE)):
     """Samples, gate timing and device voltages of one raw file, timed over window (start, origin).
 
     views gives the device list for the kit-cell view (False) and the
-    co-simulated view (True) of the phase generator. A run of the kit cells
-    holds the saved nets under LOGIC_PATH, and a co-simulated run none.
+    digital view (True) of the phase generator. A run of the kit cells
+    holds the saved nets under LOGIC_PATH, and a digital run none.
     """
     time, vectors = read_raw(path)
-    cosim = not any(name.startswith(LOGIC_PATH + ".") for name in vectors)
-    devices = views(cosim)
+    digital = not any(name.startswith(LOGIC_PATH + ".") for name in vectors)
+    devices = views(digital)
     progress(f"{os.path.basename(path)}: {len(vectors)} vectors, {len(time)} points to {time[-1] * 1e6:.2f} us, "
-             f"phase generator {'co-simulated' if cosim else 'as kit cells'}")
+             f"phase generator {'as digital gates' if digital else 'as kit cells'}")
     supply = node_voltage(vectors, "vs", len(time))
     gates = {net: [node_voltage(vectors, f"{SWITCH_PATH}.{net}", len(time)),
                    supply - node_voltage(vectors, f"{SWITCH_PATH}.{COMPLEMENTS[net]}", len(time))]
@@ -1209,11 +1210,11 @@ def bench_figures(name, folder, root=None):
     check_finished(os.path.join(folder, "run.log"))
     saved, found = saved_nets(root), {}
 
-    def views(cosim):
-        if cosim not in found:
-            found[cosim] = without_extracted_nets(ip_devices(folder, root, cosim=cosim), saved)
-            progress(f"{len(found[cosim])} devices under xdut")
-        return found[cosim]
+    def views(digital):
+        if digital not in found:
+            found[digital] = without_extracted_nets(ip_devices(folder, root, digital=digital), saved)
+            progress(f"{len(found[digital])} devices under xdut")
+        return found[digital]
 
     windows = bench.get("windows", {})
     runs = {run: summarize_run(os.path.join(folder, f"{run}.raw"), views, x is not None,

@@ -2,9 +2,9 @@
 
 .subckt laurel vs vss vdd_logic ibias clk rst_n pad_a pad_b pad_c vout
 
-* phase generator on the logic rail, co-simulated in the benches that set logic_cosim
-.if (logic_cosim == 1)
-xlogic clk rst_n a b vdd_logic vss phasegen_cosim
+* phase generator on the logic rail, as digital gates in the benches that set logic_digital
+.if (logic_digital == 1)
+xlogic clk rst_n a b vdd_logic vss phasegen_digital
 .else
 xlogic clk rst_n a b vdd_logic vss phasegen
 .endif

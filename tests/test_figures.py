@@ -609,17 +609,17 @@ def test_stress_of_several_runs_takes_the_worst_in_either_order():
 
 def test_each_view_of_the_phase_generator(tmp_path):
     laurel = LAUREL.replace("xota vs vss pad_c vout other",
-                            ".if (logic_cosim == 1)\nxota vs vss pad_c vout gates\n.else\n"
+                            ".if (logic_digital == 1)\nxota vs vss pad_c vout gates\n.else\n"
                             "xota vs vss pad_c vout other\n.endif")
     cells = CELLS + ".subckt gates vs vss in out\nagate [in] [out] digital\nxpin in vss cparasitic c=5f\n.ends\n"
     netlists(tmp_path, cells=cells, laurel=laurel)
     kit = dict(figures.ip_devices(str(tmp_path), str(tmp_path)))
-    cosim = dict(figures.ip_devices(str(tmp_path), str(tmp_path), cosim=True))
+    gates = dict(figures.ip_devices(str(tmp_path), str(tmp_path), digital=True))
     assert kit["xdut.xota.xmo"] == ["vout", "pad_c", "0", "0"] and "xdut.xota.xpin" not in kit
-    assert cosim["xdut.xota.xpin"] == ["pad_c", "0"] and "xdut.xota.xmo" not in cosim
+    assert gates["xdut.xota.xpin"] == ["pad_c", "0"] and "xdut.xota.xmo" not in gates
 
     # an unknown parameter or an unclosed block fails
-    (tmp_path / "spice" / "laurel.spice").write_text(laurel.replace("logic_cosim", "other_view"))
+    (tmp_path / "spice" / "laurel.spice").write_text(laurel.replace("logic_digital", "other_view"))
     with pytest.raises(BenchError):
         figures.ip_devices(str(tmp_path), str(tmp_path))
     (tmp_path / "spice" / "laurel.spice").write_text(laurel.replace(".endif\n", ""))

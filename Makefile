@@ -20,7 +20,7 @@ SCHEMATIC_CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 SPICE_CELLS := $(basename $(notdir $(wildcard cells/*.spice)))
 NETLISTS := $(SCHEMATIC_CELLS:%=build/cells/%.spice) $(SPICE_CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists phasegen saves layout pictures loop crossings flow test check plots datasheet clean
+.PHONY: all netlists phasegen saves layout pictures loop crossings outside flow test check check-loop check-cells plots datasheet clean
 all: netlists phasegen saves layout
 
 netlists: $(NETLISTS)
@@ -91,18 +91,45 @@ loop: all
 crossings: all
 	signoff run runs/crossings.toml
 
+# Run the benches that no row uses, each at its corners, outside CI (Runs
+# outside CI); make -j runs them side by side, one folder each
+OUTSIDE := freeze/ss_hot freeze/ff_cold hold/ss_hot hold/ff_cold residue/ss_hot \
+	stiction/tt stiction/ss_cold stiction/ss_hot stiction/ff_cold \
+	sequencing/tt sequencing/ss_cold sequencing/ss_hot sequencing/ff_cold \
+	release/tt release/ss_hot release/ff_cold pad_skew/tt
+
+outside: $(OUTSIDE:%=build/outside/%.log)
+
+build/outside/%.log: all
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $(*D) --corner $(*F) --out build/outside/$(*D).$(*F) > $@ 2>&1 || { tail -n 5 $@; exit 1; }
+	@grep -E '^$(*D) $(*F):' $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Build, test and sign off
 # The commit goes into the run folder after the run, which empties the folder
 # first. The plots name the run by it.
+# The cell configurations run beside the whole loop, each into a log that is
+# printed once it ends, so they fill the cores that the longest loop benches
+# leave idle.
 check: all test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+	$(MAKE) --no-print-directory -j2 check-loop check-cells
+
+check-loop:
 	signoff run $(CONFIG)
 	git rev-parse --short=12 HEAD > $(RUN_FOLDER)/commit || { rm -f $(RUN_FOLDER)/commit; echo "note: no commit for $(RUN_FOLDER)"; }
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+
+check-cells:
+	@mkdir -p build/cells-signoff
+	@for cell in $(DRAWN); do \
+		signoff run signoff/$$cell.toml > build/cells-signoff/$$cell.log 2>&1; status=$$?; \
+		echo "== signoff/$$cell.toml"; cat build/cells-signoff/$$cell.log; \
+		[ $$status = 0 ] || exit 1; \
+	done
 
 # Draw the datasheet plots from a whole run
 RUN ?= $(RUN_FOLDER)

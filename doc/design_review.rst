@@ -48,10 +48,10 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - C_O of 60 fF or less with its switches, gm of 60 uS or more at ss_hot.
      - row sensitivity; the residue run at ss_hot (Runs outside CI, Residue of the autozero kick on M: 0.27 mV on M at x = 0.5, about 0.18 % at Vout)
    * - R8
-     - At vs = 3.6 V the switch gates, level shifters and pad drivers see 3.6 V against a 3.3 V rating.
+     - At vs = 3.6 V the switch gates, level shifters and pad drivers see 3.6 V, above the 3.3 V that the kit's process specification gives for the HV devices.
      - serious
-     - No node beyond the rails. Every transient bench prints the largest device voltage, and the datasheet states the overstress.
-     - figure vmax_device_v of every transient bench at ff_cold
+     - No node beyond the rails. Every transient bench prints the largest device voltage over the whole IP and for each block, and the datasheet states the figures against the kit's documents (V4).
+     - figures vmax_device_v and vmax_BLOCK_v of every transient bench at ff_cold; row rail_excess
    * - R9
      - With vs up and vdd_logic absent a level-shifter latch settled with both outputs high, so pad switches conducted 0.84 mA and the gaps saw a DC field.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design by reviewers who saw only the specification 
      - An asynchronous reset released while clk is high ended z with no zp, and asserted in mid-s it overlapped switches.
      - minor
      - rst_n sets A and clears B at once, and its release is synchronised to a rising edge. The interlocks order every switch at the forced change.
-     - the logic bench (not built yet, listed); the release sweep on transistors (Runs outside CI, Reset released in each sub-phase); row reset_field
+     - row logic_bench (reset asserted and released in each sub-phase); the release sweep on transistors (Runs outside CI, Reset released in each sub-phase); row reset_field
    * - R12
      - With no pad strays, SC closing before the pad switches drives pad B below vss at start-up.
      - minor

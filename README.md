@@ -245,9 +245,10 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, Yosys, ngspice, Icarus Veri
 | `make flow` | synthesises the phase generator, places, routes and times it with ORFS, and prints route_violations, slack_slow_ns and slack_fast_ns |
 | `make check` | the same build, the unit tests of the bench scripts, then `signoff run signoff/laurel.toml` over every corner; .ci/run calls it |
 | `make plots RUN=build/signoff/laurel` | draws doc/img/transfer.png, step.png and stiction.png from the tables of a whole run; RUN_NAME names the run when its folder holds no commit |
-| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner, for example the Runs outside CI (freeze, hold, residue, sequencing, stiction, pad_skew, release) |
-| `signoff sim signoff/crossings.toml BENCH --corner CORNER` | one block bench or the loop at a corner that crosses the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), which no row uses |
+| `signoff sim signoff/laurel.toml BENCH --corner CORNER` | one bench at one corner |
+| `make -k -j6 outside` | the Runs outside CI (freeze, hold, residue, stiction, sequencing, release, pad_skew), each at its corners in a folder of its own under build/outside |
+| `make crossings` | `signoff run runs/crossings.toml`: the shortest bench of every block and the loop at the corners that cross the ranges (ss_cold, ff_hot_low, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs), judged by the rows of each block |
 
-The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here, and signoff/cells.toml, the list of cells that it shares with signoff/crossings.toml. Rows of this project (the switch timing, rail excess, loop gain, reset_field, buffer_recovery and ota_output_error) are added in signoff/laurel.toml. Each bench is a plain ngspice deck under benches/. Every transient bench saves the nets of the switch network that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. The plots therefore read small tables that the benches write on purpose: step_response.csv from the step bench (Vout at the end of every sub-phase i and its distance from the final value) and, from the model bench, model_transfer.csv and one trace for each stiction case. `make check` writes the commit into the run folder, and every plot names it in its footer. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.
+The configuration signoff/laurel.toml includes signoff/laurel.limits.toml, the locked corners and rows of the specification, which is never edited here, and signoff/cells.toml, the list of cells that it shares with runs/crossings.toml. Rows of this project (the switch timing, rail excess, loop gain, reset_field, buffer_recovery, ota_output_error and sensor_charge) are added in signoff/laurel.toml. Each cell configuration includes its corners from signoff/corners.toml. The crossings configuration sits outside signoff/, because CI runs every configuration there, and `make crossings` runs it. Each bench is a plain ngspice deck under benches/. Every transient bench saves every net of the IP that build/saves.spice lists (written by `scripts/figures.py saves` from the netlists, the phase generator's kit cells included), writes one binary raw file a run, and scripts/figures.py turns those files into figures and then deletes them. The plots therefore read small tables that the benches write on purpose: step_response.csv from the step bench (Vout at the end of every sub-phase i and its distance from the final value) and, from the model bench, model_transfer.csv and one trace for each stiction case. `make check` writes the commit into the run folder, and every plot names it in its footer. Nets that only an extracted cell has, such as those between the bars of the timer's resistor and their bodies, are in no schematic and so are not saved, and scripts/figures.py leaves them out of the device voltages and prints how many.
 
 The kit's sg13_hv subcircuits compute the junction areas and perimeters (as, ad, ps, pd) from w and ng when none is given, which was checked at tt by printing them (0.34 pm² of source area for w = 1 um). No leaf cell overrides them.

@@ -58,7 +58,13 @@ While rst_n is low the count is held in sub-phase a, and the release is taken on
 | Displacement | x = -0.5 to 0.5 for the specified linearity, -0.8 to 0.8 on the model |
 | Sensor mechanics (model) | ωn = 4430 rad/s, Q = 0.707, k = 1.0 N/m, g0 = 5 um, S = 5.65e-7 m² |
 
-The sg13_hv devices are rated at 3.3 V. At vs = 3.6 V the switch gates, level shifters and pad drivers see up to 3.66 V across a terminal pair (ff_cold, in the latch of the B level shifter), an overstress of up to 0.36 V. You should keep vs at 3.3 V or below where the device lifetime matters.
+### Device voltages
+
+Every transient bench prints the largest voltage across any terminal pair of any device of the IP, and of each block. The table gives the largest over the transient benches of the run named under Performance, on the schematic with the drawn cells extracted. The phase generator is counted in the benches that run it as kit cells (loop, supply, reset and the model bench's loop).
+
+DEVICE_TABLE
+
+The kit's process specification (SG13G2 Process Specification, Rev. 1.2, sections 2.4 and 2.5) gives VGS ≤ 3.3 V as the maximum at 27 C for the HV NMOS at a gate length of 0.6 um or more and for the HV PMOS at 0.5 um or more, and a drain-source breakdown of at least 5.3 V (BVDSS). The switches of the switch array are drawn at 0.45 um (NMOS) and 0.4 um (PMOS), below the lengths for which that rating is stated. The kit's ngspice model cards for the HV devices carry VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V and VDB_MAX and VSB_MAX of 1.6 V, and for the thin-oxide devices of the phase generator 1.6 V for every pair, with their SOA check switched off. Over the specified supply, the devices that switch between the rails therefore see up to vs across their gates: above the model cards' 3.0 V at every vs above 3.0 V, and above the process specification's 3.3 V at vs above 3.3 V. Laurel-Balance is specified and verified from 3.0 to 3.6 V. The figures are stated so that you can weigh the gate-oxide stress in your own reliability assessment.
 
 ## Performance
 
@@ -101,7 +107,9 @@ Every row of the specification and of the project is listed below at the four si
 | ota_output_error | OTA input-referred error as its output moves over 0.2 to 0.8 of vs (mV) | <= 0.15 mV | 0.08 | 0.061 | 0.072 | 0.123 | extracted layout |
 <!-- end of results table -->
 
-The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure combines two .noise runs of the OTA, one in autozero and one integrating onto C4, with the kT/C noise of each sampling capacitor. The buffer is inside the loop and is not in that estimate.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The bench holds the loop in sub-phase a and in sub-phase i with the delivered cells (the OTA and the switch array extracted, the buffer and the caps as schematics), each OTA on its own 10 uA bias. The OTA's noise stored on C3 and its white noise integrated over sub-phase i, the kT/C of SZ, SR and SC, and the change of VR between the autozero and the release of SR act at the OTA input and reach Vout multiplied by C_N/(α(C1 + C2)), 5.1 to 5.4. The buffer's noise reaches Vout directly, taken at the pads when N is released and at Vout when it is read, so that only its 1/f noise cancels. The kT/C of C4 is divided by the loop gain, and that of each pad reaches Vout through C1/(C1 + C2). Of each per-sample variance, 2·BW/fs lands in the band from 10 Hz to 1 kHz at fs = 500 kHz. The bench also checks that the kit's rhigh resistors of the VR divider make their thermal noise. NOISE_TERMS
+
+The OTA's phase margin is taken in its autozero loop through SZ of the switch array onto C3 of the caps cell, with every switch in its sub-phase a state. The buffer's is taken in unity gain, loaded in phase z by the pad switches, SC, the bench sensor and the caps cell with the strays at maximum and absent, and in phase s by the output load alone, each at 20 and 40 pF and at 10, 50 and 90 % of vs. The worst case is 40 pF at mid supply in phase z with the strays present.
 
 ## Curves
 

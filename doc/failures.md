@@ -33,7 +33,7 @@ In 16 mismatch samples at tt (`signoff sim signoff/laurel.toml ota_dc --corner t
 
 **Quiescent current moving from 21 to 66 uA over the input range.** The branch current jumps by half the NMOS tail when the NMOS pair turns off. Two steering devices (gate vcn) now take that tail into the summing nodes.
 
-**Recovery from the pad kick above 300 ns.** At the ends of the input range only one input pair conducts, so the unity-gain frequency halves (2.3 against 4.6 MHz at tt). Smaller Miller capacitors do not help, because the 40 pF case sets the phase margin. This is still open: a constant-gm input stage is the next step. The loop does not depend on it at tt, where Vout has settled by the end of z.
+**Recovery from the pad kick above 300 ns.** At the ends of the input range only one input pair conducts, so the unity-gain frequency halves (2.3 against 4.6 MHz at tt). Smaller Miller capacitors do not help, because the 40 pF case sets the phase margin. The 300 ns was the first cut's own aim. Cc samples Vout 985 ns after the kick, so the row buffer_recovery holds the recovery to 0.1 mV within 800 ns, which the buffer meets at every corner (500 ns worst, at ss_hot), and a constant-gm input stage was not needed.
 
 ## Switch network
 

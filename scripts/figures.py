@@ -43,6 +43,7 @@ LOGIC_PATH = "xdut.xlogic"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 GROUND = {"0", "gnd", "vss"}
+RAILS = GROUND | {"vs", "vdd_logic"}
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos",
                "rhigh", "rppd", "rsil", "cap_cmim", "cparasitic"}
 GATE_NETS = ("z", "zc", "zr", "za", "zp", "s", "si")
@@ -624,7 +625,7 @@ def without_extracted_nets(devices, saved):
 
 # device voltage
 def device_stress(time, vectors, devices):
-    """Largest terminal-pair voltage of any device, and largest excursion of a switch-network node beyond the rails."""
+    """Largest terminal-pair voltage of any device, and largest excursion of a switch-network net beyond the rails."""
     length = len(time)
     supply = node_voltage(vectors, "vs", length)
     worst = {key: (-math.inf, None, None) for key in ["vmax"] + list(BLOCKS.values())}
@@ -637,8 +638,11 @@ def device_stress(time, vectors, devices):
             if found[0] > worst[key][0]:
                 worst[key] = found
 
+    # every net that a device of the switch network touches, the pads, N and
+    # Vout included, but not the rails themselves
     excess = (-math.inf, None, None)
-    nodes = sorted({net for _, nets in devices for net in nets if net.startswith(SWITCH_PATH + ".")})
+    nodes = sorted({net for name, nets in devices if name.startswith(SWITCH_PATH + ".")
+                    for net in nets if net not in RAILS})
     for node in nodes:
         values = node_voltage(vectors, node, length)
         beyond = np.maximum(values - supply, -values)

@@ -581,9 +581,14 @@ def test_device_voltage_follows_the_port_mapping(tmp_path):
     # the OTA's own worst, vout against ground at 2 us
     assert found["ota"] == (pytest.approx(3.4), "xdut.xota.xmo", 2e-6)
     assert "buffer" not in found
-    assert found["excess"] == (pytest.approx(0.2), "xdut.xsw.inner", 2e-6)
-    vectors["xdut.xsw.inner"] = np.array([1.0, 3.6, -0.2])
-    assert figures.device_stress(time, vectors, devices)["excess"] == (pytest.approx(0.3), "xdut.xsw.inner", 1e-6)
+    # pad_c, a net of the switch network outside its subcircuit, 0.4 V below vss
+    assert found["excess"] == (pytest.approx(0.4), "pad_c", 1e-6)
+    vectors["xdut.xsw.inner"] = np.array([1.0, 3.75, -0.2])
+    assert figures.device_stress(time, vectors, devices)["excess"] == (pytest.approx(0.45), "xdut.xsw.inner", 1e-6)
+    # the rails themselves are not an excursion
+    vectors["vs"] = np.array([3.3, 3.3, 4.0])
+    vectors["xdut.xsw.inner"] = np.array([1.0, 3.45, -0.2])
+    assert figures.device_stress(time, vectors, devices)["excess"] == (pytest.approx(0.4), "pad_c", 1e-6)
 
 
 def test_device_voltage_is_taken_at_one_instant():

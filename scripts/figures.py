@@ -43,7 +43,7 @@ LOGIC_PATH = "xdut.xlogic"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 GROUND = {"0", "gnd", "vss"}
-RAILS = GROUND | {"vs", "vdd_logic"}
+RAILS = GROUND | {"vs", "vdd_logic", "ibias"}
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos",
                "rhigh", "rppd", "rsil", "cap_cmim", "cparasitic"}
 GATE_NETS = ("z", "zc", "zr", "za", "zp", "s", "si")
@@ -638,8 +638,9 @@ def device_stress(time, vectors, devices):
             if found[0] > worst[key][0]:
                 worst[key] = found
 
-    # every net that a device of the switch network touches, the pads, N and
-    # Vout included, but not the rails themselves
+    # Take every net that a device of the switch network touches, the pads, N
+    # and Vout included, but not the rails, nor ibias, which the bench's current
+    # source pulls below vss while vs is still ramping.
     excess = (-math.inf, None, None)
     nodes = sorted({net for name, nets in devices if name.startswith(SWITCH_PATH + ".")
                     for net in nets if net not in RAILS})

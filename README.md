@@ -50,7 +50,7 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 | Block | File | Contents |
 |---|---|---|
-| ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
+| ota | cells/ota.sch, layout/ota.tcl | folded-cascode OTA, PMOS sources held at least 50 mV out of triode, bias diode on ibias, VR = vs/2 from two rhigh resistors; drawn |
 | buffer | cells/buffer.sch | rail-to-rail input, folded summing stage, Monticelli class-AB output, Miller compensation |
 | caps | cells/caps.sch | cap_cmim array: C3 = 10.0 pF, C4 = 18.6 pF, Cc = 4.0 pF, C_att = 3.0 pF, C_VR = 16.2 pF |
 | switch network | spice/switches.spice over cells/sw_array, level_shifter*, pad_driver, sw_*, clock_timer | the nine transmission gates with half-size dummies in one drawn cell (cells/sw_array.spice, layout/sw_array.tcl), the level shifters, gate drivers, the decode, interlock and sense gates and the clock-loss timer, each drawn (layout/level_shifter.tcl, layout/level_shifter_low.tcl, layout/pad_driver.tcl, layout/sw_driver.tcl, layout/sw_inv.tcl and the gate scripts beside it, layout/clock_timer.tcl) |
@@ -92,34 +92,34 @@ The mechanics are m·x'' + b·x' + k·x = m·a + F with ωn = 4430 rad/s, Q = 0.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| OTA gm | 78.1 uS | 84.3 uS | 61.9 uS | 91.9 uS | benches/model_ota.spice, AC at 1 Hz with the output held |
-| OTA current limit, source / sink | 4.98 / 5.30 uA | 5.08 / 5.58 uA | 4.49 / 4.79 uA | 5.53 / 5.88 uA | the same, output current with the input swept over ±0.5 V |
-| OTA input error against output (offset at mid supply) | -50.4 uV | -38.6 uV | -50.1 uV | -58.4 uV | the same, the input for zero current with the output swept, as a table |
-| OTA output range | 0.081 to 3.161 V | 0.070 to 2.880 V | 0.100 to 2.825 V | 0.072 to 3.482 V | where that error is 10 mV from its value at mid supply |
-| OTA output capacitance | 48.6 fF | 49.2 fF | 49.1 fF | 48.2 fF | the same, at 10 MHz, plus 18.6 fF of the switch array and 10 fF of route on O |
-| VR resistance and capacitance | 156 kOhm, 3.34 pF | 227 kOhm, 3.64 pF | 155 kOhm, 3.65 pF | 137 kOhm, 3.04 pF | the same, a test current into VR, plus C_VR of the caps cell |
-| buffer time constant | 27.6 ns | 24.4 ns | 48.3 ns | 22.6 ns | benches/model_buffer.spice, a 10 mV step into 20 pF |
-| buffer slew, rise / fall | 11.0 / 8.3 V/us | 8.0 / 6.9 V/us | 7.7 / 6.8 V/us | 14.3 / 10.0 V/us | the same, 0.5 to 0.8 and 0.8 to 0.2 of vs |
-| buffer transfer | offset -0.21 mV | -0.10 mV | -1.90 mV | -0.12 mV | the same, a DC sweep over the supply, as a table |
+| OTA gm | 84.7 uS | 90.9 uS | 67.9 uS | 98.5 uS | benches/model_ota.spice, AC at 1 Hz with the output held |
+| OTA current limit, source / sink | 5.43 / 5.80 uA | 5.49 / 6.09 uA | 4.98 / 5.34 uA | 5.94 / 6.33 uA | the same, output current with the input swept over ±0.5 V |
+| OTA input error against output (offset at mid supply) | -18.4 uV | -14.9 uV | -16.7 uV | -25.2 uV | the same, the input for zero current with the output swept, as a table |
+| OTA output range | 0.081 to 3.191 V | 0.070 to 2.910 V | 0.100 to 2.865 V | 0.072 to 3.512 V | where that error is 10 mV from its value at mid supply |
+| capacitance on O | 75.8 fF | 76.2 fF | 76.6 fF | 75.2 fF | the same, at 10 MHz, with 18.6 fF of the switch array and 10 fF of route on O |
+| VR resistance and capacitance | 156 kOhm, 19.6 pF | 227 kOhm, 19.9 pF | 155 kOhm, 19.9 pF | 137 kOhm, 19.3 pF | the same, a test current into VR, with C_VR of the caps cell |
+| buffer time constant | 29.0 ns | 25.1 ns | 52.3 ns | 23.5 ns | benches/model_buffer.spice, a 10 mV step into 20 pF |
+| buffer slew, rise / fall | 9.8 / 7.5 V/us | 7.2 / 6.3 V/us | 6.9 / 6.2 V/us | 12.8 / 9.1 V/us | the same, 0.5 to 0.8 and 0.8 to 0.2 of vs |
+| buffer transfer | offset -0.21 mV | -0.10 mV | -1.91 mV | -0.12 mV | the same, a DC sweep over the supply, as a table |
 | clock-loss timer | 5.60 us | 8.99 us | 6.42 us | 4.26 us | benches/clock_timer_act.spice |
 
 C3, C4, Cc, C_att and C_VR are read from the caps cell of the corner's netlist, the wire loads from spice/laurel.spice, and the cshunt of 30 fF from benches/fixture.spice. The sensor, its strays and the 20 pF load are those of the bench, and P carries the 100 fF estimate of the noise figures. The model has no charge injection, because every switch carries half-size dummies.
 
-The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The tables come from the model bench in the whole run of `.ci/run` on a clean clone of commit 9fc74f5. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
+The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The tables come from the model bench in the whole run of `.ci/run` on a clean clone of commit RUNCOMMIT. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
 
 | Figure | Row, limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| vm_error_mv, model minus transistors at x = 0.4 | model_agreement, ±3 mV | -0.290 mV | -0.119 mV | 0.782 mV | -0.517 mV |
-| vm_model_mv, Vout - 1.4·vs/2 of the model | none | -0.519 mV | -0.381 mV | -0.566 mV | -0.456 mV |
-| vm_transistor_mv, the same on transistors | none | -0.229 mV | -0.262 mV | -1.348 mV | 0.061 mV |
-| inl_wide_pct, INL over x = ±0.8 in steps of 0.1 | inl_wide (stretch), < 0.05 % | 0.0100 % | 0.0052 % | 0.0434 % | 0.0126 % |
-| gain_error_wide_pct | none | -0.064 % | -0.051 % | -0.088 % | -0.055 % |
+| vm_error_mv, model minus transistors at x = 0.4 | model_agreement, ±3 mV | -0.374 mV | -0.222 mV | 0.532 mV | -0.533 mV |
+| vm_model_mv, Vout - 1.4·vs/2 of the model | none | -0.290 mV | -0.203 mV | -0.189 mV | -0.286 mV |
+| vm_transistor_mv, the same on transistors | none | 0.084 mV | 0.020 mV | -0.721 mV | 0.247 mV |
+| inl_wide_pct, INL over x = ±0.8 in steps of 0.1 | inl_wide (stretch), < 0.05 % | 0.0044 % | 0.0033 % | 0.0174 % | 0.0094 % |
+| gain_error_wide_pct | none | -0.037 % | -0.028 % | -0.033 % | -0.037 % |
 | balanced_stuck (peak x) | no_stiction, 0 | 0 (0.816) | 0 (0.816) | 0 (0.816) | 0 (0.816) |
 | difference_stuck (peak x) | difference_sticks, 1 | 1 (0.98) | 1 (0.98) | 1 (0.98) | 1 (0.98) |
 | freeze_stuck, clock stopped in c or in i | the run fails unless 0 | 0 | 0 | 0 | 0 |
 | freeze_untimed_stuck, the same with no timer | none | 1 | 1 | 1 | 1 |
 
-At ss_hot the wide INL comes closest to the stretch row. The OTA's input error is -50 uV at mid supply and -0.62 mV at 2.7 V (0.9 of vs), where its output has 0.3 V left below vs = 3.0 V, and Vout at x = 0.8 ends 1.8 mV low. The OTA's cascode bias was widened for this (Design failures, Model), which took the figure from 0.078 % to 0.043 % and lowered the OTA's gain over its whole range. With the clock stopped and no timer, N floats with the pads at vs and vss and the mass stays at the stop once the acceleration is gone, which is case T2 of the design review. The timer forces sub-phase a, the gaps lose their charge, and the mass returns. The bench takes about 150 s at each corner, about 80 s of it the loop on transistors.
+At ss_hot the wide INL comes closest to the stretch row. The OTA's PMOS cascodes and current sources were widened so that the sources keep 57 to 66 mV of Vds above their Vdsat (Design failures, OTA), which leaves the output 0.3 V of room at 0.9 of vs = 3.0 V, and the wide INL at ss_hot fell from 0.043 % to 0.017 %. With the clock stopped and no timer, N floats with the pads at vs and vss and the mass stays at the stop once the acceleration is gone, which is case T2 of the design review. The timer forces sub-phase a, the gaps lose their charge, and the mass returns. The bench takes about 150 s at each corner, about 80 s of it the loop on transistors.
 
 ## Simulation rate and CI time
 

@@ -200,7 +200,22 @@ Both views of the loop bench were run from copies of the decks that `signoff sim
 | rail_excess_v | 0.0535 (z, 0.30 us) | 0.0416 (B shifter latch, 10.5 us) | 0.0554 (B shifter latch, 2.50 us) | 0.0475 (B shifter latch, 16.5 us) |
 | cpu_s_per_us, runs side by side | 2.99 | 2.59 | 3.15 | 2.77 |
 
-Vout at x = 0.4 moves by 30 uV at tt and 3 uV at ff_cold, about the 33 uV by which trtol 10 against 7 moves it. Ideal A and B sources move it by the same 37 uV at tt. The linearity and step benches were not run both ways. The rail excess and device voltage do not follow. The kit cells leave A low until vdd_logic passes about 0.3 V at power-up, which sets the kick on z at 0.30 us, and at ff_cold the first rise of B after reset kicks the B shifter's latch harder than the co-simulated edge does. The loop bench therefore keeps the kit cells, because the rows switch_gap, switch_edge, switch_pulse, switch_overlap, rail_excess and function are read from it, and so do the model bench's transistor loop, supply, reset and the runs outside CI. The offset, drift, linearity, step and start-up benches run co-simulated (logic_cosim=1), which is about 89 % of the loop time of a whole run.
+Vout at x = 0.4 moves by 30 uV at tt and 3 uV at ff_cold, about the 33 uV by which trtol 10 against 7 moves it. Ideal A and B sources move it by the same 37 uV at tt. The linearity and step benches were not run both ways. The rail excess and device voltage do not follow. The kit cells leave A low until vdd_logic passes about 0.3 V at power-up, which sets the kick on z at 0.30 us, and at ff_cold the first rise of B after reset kicks the B shifter's latch harder than the co-simulated edge does. The loop bench therefore keeps the kit cells, because the rows switch_gap, switch_edge, switch_pulse, switch_overlap, rail_excess and function are read from it, and so do the model bench's transistor loop, supply, reset and the runs outside CI. The offset, drift, linearity, step and start-up benches were to run co-simulated, which is about 89 % of the loop time of a whole run.
+
+
+**Co-simulation cannot run twice in one ngspice session.** The drift bench runs three transients in one deck (alterparam and reset for each temperature), and with the co-simulated phase generator its second run printed "This VVP simulation has already run and can not be reused" and mismatched port counts, so the bench gave no figure. Icarus is loaded into ngspice once and its simulation cannot be restarted, and the drift, linearity, step and start-up decks each run two to seven transients. The same gate netlist is now written as XSPICE digital gates (d_nand and d_inverter, 0.2 ns each, build/cells/phasegen_digital.spice from scripts/logic_xspice.py), with the same input bridges, output switches and pin loads, and the parameter is logic_digital. clk reaches A through two gates and B through three. Both views of the loop bench at tt, run side by side on commit b6c8f0a (`signoff sim signoff/laurel.toml loop --corner tt`, the second on a copy with logic_digital=1):
+
+| Figure | tt, kit cells | tt, digital gates |
+|---|---|---|
+| vm_error_mv | 0.0842 | 0.0544 |
+| min_gap_ns | 1.939 | 1.994 |
+| edge_ns | 16.775 | 16.788 |
+| pulse_ns | 485.81 | 485.71 |
+| vmax_device_v | 3.3433 | 3.3413 |
+| rail_excess_v | 0.0435 | 0.0415 |
+| cpu_s_per_us | 3.27 | 2.77 |
+
+The gaps here read both gate nets of each switch. The drift bench then ran its three temperatures with the digital gates (drift_mv 0.022 at tt).
 
 ## Layout
 

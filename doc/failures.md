@@ -130,6 +130,8 @@ So the analog path and the phase generator converge and the ordering stages do n
 
 The 30 fF stands for the wiring between the cells, which is not drawn yet, but it also lands on every node inside the extracted cells, where the extraction already holds the wiring, and it slows every gate. The interlock gaps at ff_cold therefore rest on it. The gaps are held at 30 fF in CI, where the loop converges at every corner, and the 10 fF figures stay open in the pending list until the interlocks have margin without it.
 
+**Pads beyond the rails at start-up, unseen by the rail reader.** The rail excess was read only on the nets inside the switch network's subcircuit, so the pads, N and Vout, which are nets of the top level, were left out, although the switches touch them. Read on every net that a switch-network device touches (but not the rails, nor ibias, which the bench's 10 uA source pulls 0.28 V below vss while vs ramps), the loop bench still gives 0.055 V at ff_cold, at the latch of the B level shifter. The start-up bench, with the stray-free sensor and C4 starting at a rail, gives pad_b 0.177 V below vss at ff_cold and 0.133 V at ss_cold (`signoff sim signoff/laurel.toml startup` with the reader of commit dd645cf), at an i to a edge while Vout is still far from its final value, and 3.776 V across the SBO dummy at ff_cold. That is case R12 of the design review, which the order of the pad switches and SC reduced but did not remove. The row rail_excess judges the loop bench, so the start-up figure stands in the pending list.
+
 ## Noise and stability benches
 
 **Noise bench ran each OTA at a third of its current.** The noise bench held three copies of the OTA on one ibias node fed by one 10 uA source, so the three bias diodes shared it. At tt the bench read gm = 36.4 uS, where the model bench reads 78.1 uS, and the estimate's loop gain was 0.18, where the step bench measures 0.35. The row noise therefore judged an OTA that is not delivered. With `signoff sim signoff/laurel.toml noise` on commit f27d60a (schematic, OTA extracted) the old estimate read as follows, the same as the datasheet's figures from commit 9fc74f5. Each term is the in-band share at Vout.

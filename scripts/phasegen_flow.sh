@@ -21,11 +21,13 @@ done
 echo "phasegen_flow: synthesising with logic/synth.tcl" >&2
 make --no-print-directory phasegen >&2
 
-# run the stock flow from a clean folder, two threads
+# Run the stock flow from a clean folder, two threads. The flow's own make
+# must not inherit the jobs of a make that called this script, because ORFS
+# run with -j stopped with no rule for 2_1_floorplan.sdc.
 echo "phasegen_flow: running ORFS into $orfs" >&2
 rm -rf "$orfs"
 mkdir -p "$orfs"
-if ! LAUREL_ROOT=$root make --no-print-directory -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! MAKEFLAGS= MFLAGS= LAUREL_ROOT=$root make --no-print-directory -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$orfs" FLOW_HOME="$flow_home" NUM_CORES=2 "$logs/6_report.log" > "$work/orfs.log" 2>&1; then
   grep -E '^\[ERROR|^Error' "$work/orfs.log" | head -n 5 >&2 || true
   echo "phasegen_flow: the flow failed, see $work/orfs.log" >&2

@@ -245,6 +245,8 @@ The gaps here read both gate nets of each switch. The drift bench then ran its t
 
 **Times of the testbench's failures in the wrong unit.** The bench printed the time of a failure with %0t and the word ns, but %0t prints in the precision of the time scale, which is 1 ps, so the planted latch fault was reported at 2500000 ns rather than 2.5 us. The bench now sets $timeformat to ns at the start and prints the unit with it.
 
+**Flow stopped under a parallel make.** Once `make check` ran the whole loop and the cell configurations side by side with `make -j2`, the flow bench failed in the CI run of commit 2fa1aa4 with "No rule to make target 2_1_floorplan.sdc". The stock flow's make inherited the -j2 and the job server of the make above it through MAKEFLAGS and ran its floorplan steps in parallel. The script now clears MAKEFLAGS and MFLAGS for the flow, and the same call inside a `make -j2` passes, where the former script fails.
+
 ## Model
 
 **VR held still while N moved.** With trial parameters the first model read Vout 14.6 mV high at x = 0.4 and 1 % of gain error. When z closes, the stray charge of the pads pulls Vout down by about 57 mV, and the buffer brings it back while zc and zr are on. The model had VR follow only its divider, so the step that N takes back up with Vout never reached VR through Cc, and each autozero saw VR about 8 mV low against the VR that P sampled at the end of p. VR now moves by Cc/(C_VR + Cc + C_P) of every step of N while zc and zr are both on, and the error at x = 0.4 fell to -0.3 mV.

@@ -120,13 +120,18 @@ write check.raw
 """
 
 
+def run_deck(tmp_path_factory, name, deck, raw):
+    """Run one deck in ngspice in a folder of its own and return the raw file it writes."""
+    folder = tmp_path_factory.mktemp(name)
+    (folder / f"{name}.sp").write_text(deck)
+    print(f"running ngspice on {name}.sp")
+    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / raw
+
+
 @pytest.fixture(scope="module")
 def ngspice_raw(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ngspice")
-    (folder / "check.sp").write_text(DECK)
-    print("running ngspice on a small deck")
-    subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "check.raw"
+    return run_deck(tmp_path_factory, "check", DECK, "check.raw")
 
 
 def test_raw_file_from_ngspice(ngspice_raw):
@@ -825,11 +830,7 @@ write spectrum.raw
 
 @pytest.fixture(scope="module")
 def noise_raw(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("noise")
-    (folder / "noise.sp").write_text(NOISE_DECK)
-    print("running a .noise analysis of an RC")
-    subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "spectrum.raw"
+    return run_deck(tmp_path_factory, "noise", NOISE_DECK, "spectrum.raw")
 
 
 def test_rc_noise_from_ngspice(noise_raw):

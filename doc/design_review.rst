@@ -165,8 +165,8 @@ Once every row was met at every corner, the netlists, benches, scripts and docum
    * - V11
      - The OTA's PMOS current sources sat at the edge of triode, and ota_output_error read 0.123 mV at ff_cold against 0.15 mV with no mismatch drawn.
      - serious
-     - The sources are re-biased for about 50 mV of margin, which the OTA DC bench prints, and the bench runs with mismatch samples.
-     - row ota_output_error with 16 samples; figure ota_dc.source_margin_mv
+     - The PMOS sources are drawn 64u/2u and the PMOS cascodes 32u/1u, which leaves 57 to 66 mV of Vds above Vdsat at every corner, and the OTA DC bench runs with mismatch samples.
+     - row ota_output_error with 16 mismatch samples; row ota_source_margin of the OTA's own configuration (at least 50 mV over the output and input ranges)
    * - V12
      - With ibias arriving after vs, only the keepers of the level shifters set their power-up state.
      - minor

@@ -17,6 +17,7 @@ SOURCES = {
     "model": "model",
     "phasegen_tb": "RTL on the kit's cell models",
     "phasegen_flow": "routed layout",
+    "sensor_charge": "bench model of the sensor alone",
 }
 
 

@@ -132,7 +132,7 @@ The 30 fF stands for the wiring between the cells, which is not drawn yet, but i
 
 **Static point still moving at ss_hot.** To see whether the static benches could run shorter, the loop bench was run at ss_hot and ss_cold on a copy of commit 039189f that kept its raw file, and the static error was read as the geometric limit of the samples up to each time. At ss_cold it reads -307.7, -303.1, -299.4, -290.1 and -272.6 uV with the samples up to 14, 18, 20, 22 and 26 us, and at ss_hot -1515, -1486, -1467, -1450 and -1414 uV. The limit of the last three samples removes the loop's own mode, but a slower one is left, about 8 uV per us at the end of the run at ss_hot, so the static figures at ss_hot carry about 0.1 mV of it and the runs were not shortened. Its source was not traced.
 
-**Pads beyond the rails at start-up, unseen by the rail reader.** The rail excess was read only on the nets inside the switch network's subcircuit, so the pads, N and Vout, which are nets of the top level, were left out, although the switches touch them. Read on every net that a switch-network device touches (but not the rails, nor ibias, which the bench's 10 uA source pulls 0.28 V below vss while vs ramps), the loop bench still gives 0.055 V at ff_cold, at the latch of the B level shifter. The start-up bench, with the stray-free sensor and C4 starting at a rail, gives pad_b 0.177 V below vss at ff_cold and 0.133 V at ss_cold (`signoff sim signoff/laurel.toml startup` with the reader of commit dd645cf), at an i to a edge while Vout is still far from its final value, and 3.776 V across the SBO dummy at ff_cold. That is case R12 of the design review, which the order of the pad switches and SC reduced but did not remove. The row rail_excess judges the loop bench, so the start-up figure stands in the pending list.
+**Pads beyond the rails at start-up, unseen by the rail reader.** The rail excess was read only on the nets inside the switch network's subcircuit, so the pads, N and Vout, which are nets of the top level, were left out, although the switches touch them. Read on every net that a switch-network device touches (but not the rails, nor ibias, which the bench's 10 uA source pulls 0.28 V below vss while vs ramps), the loop bench still gives 0.055 V at ff_cold, at the latch of the B level shifter. The start-up bench, with the stray-free sensor and C4 starting at a rail, gives pad_b 0.177 V below vss at ff_cold and 0.133 V at ss_cold (`signoff sim signoff/laurel.toml startup` with the reader of commit dd645cf, and 0.148 and 0.121 V at tt and ss_hot in the CI run of commit 2323841), at an i to a edge while Vout is still far from its final value, and 3.776 V across the SBO dummy at ff_cold. That is case R12 of the design review, which the order of the pad switches and SC reduced but did not remove. The row rail_excess judges the loop bench, so the start-up figure stands in the pending list.
 
 ## Noise and stability benches
 

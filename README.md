@@ -73,11 +73,11 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 ## Results
 
-The Laurel-Balance datasheet lists every row at every corner from the whole run of `.ci/run` on a clean clone of commit 9fc74f5 on 2026-12-23, which ended SIGNOFF PASS for signoff/laurel.toml (31 of 31 rows met, the three planted faults of that configuration caught) and for each of the 14 drawn cells. `make datasheet RUN=build/signoff/laurel` writes its table and plots from such a run.
+The Laurel-Balance datasheet lists every row at every corner from the whole run of `.ci/run` on a clean clone of commit 2323841 on 2026-12-24, which ended SIGNOFF PASS for signoff/laurel.toml (32 of 32 rows met, the four planted faults of that configuration caught, the lock compared) and for each of the 14 drawn cells. `make datasheet RUN=build/signoff/laurel` writes its table and plots from such a run.
 
-The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis.
+The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. The stability benches load the OTA with the switch array and the caps cell, and the buffer with the pad switches, the bench sensor and the caps cell. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis, and it now counts the buffer and the VR divider (29.3 uV at tt, 34.8 uV at ss_hot).
 
-In the same run, with x = 0 the offset was 0.670, 0.700 and 0.652 mV at -40, 27 and 125 C. The largest voltage across any terminal pair of a device in the switch network and level shifters was 3.34 V at tt and 3.66 V at ff_cold (vs = 3.6 V), both in the latch of the B level shifter. The sg13_hv devices are rated at 3.3 V, so at the top of the supply range the switch gates, level shifters and pad drivers are overstressed by up to 0.36 V.
+In the same run, with x = 0 the offset was 0.685, 0.706 and 0.684 mV at -40, 27 and 125 C. Every transient bench prints the largest voltage across any terminal pair of any device of the IP and of each block. The largest was 3.448 V at tt and 3.776 V at ff_cold (vs = 3.6 V), in the start-up bench, where pad_b goes up to 0.177 V below vss at an i to a edge. In the loop bench it was 3.343 V at tt and 3.655 V at ff_cold, in the latch of the B level shifter. The datasheet sets these figures against the kit's process specification and model cards.
 
 ## Model
 
@@ -105,7 +105,7 @@ The mechanics are m·x'' + b·x' + k·x = m·a + F with ωn = 4430 rad/s, Q = 0.
 
 C3, C4, Cc, C_att and C_VR are read from the caps cell of the corner's netlist, the wire loads from spice/laurel.spice, and the cshunt of 30 fF from benches/fixture.spice. The sensor, its strays and the 20 pF load are those of the bench, and P carries the 100 fF estimate of the noise figures. The model has no charge injection, because every switch carries half-size dummies.
 
-The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The tables come from the model bench in the whole run of `.ci/run` on a clean clone of commit RUNCOMMIT. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
+The bench model (`signoff sim signoff/laurel.toml model --corner CORNER`, scripts in model/bench.py) runs the three block decks and the loop bench at x = 0.4 on the corner's cells, reads Vout from the loop with `scripts/figures.py loop`, writes the parameter file and then runs the model. The static points are the geometric limit of 40 end-of-i samples. In the stiction runs the acceleration rises to the value that holds the mass at x = 0.8 along a raised cosine over 1 ms, stays for 0.5 ms and is removed, and the mass is looked for at a stop 1 ms later. In the freeze runs the loop settles for 200 us at x = 0.4, the clock stops on the edge into c or into i, and 20 us later the same rise to x = 0.8 follows. The run fails if the mass sticks in a freeze run. The tables come from the model bench in the whole run of `.ci/run` on a clean clone of commit 2323841. Every figure but vm_transistor_mv comes from the model, and vm_transistor_mv from the loop bench with the drawn cells extracted, as in the other loop benches.
 
 | Figure | Row, limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -146,11 +146,11 @@ The interlocks that follow read the gate nets of the switches, so the gaps do no
 
 The OTA, the nine switches, both level shifters, the pad driver, the switch driver, the seven decode, interlock and sense gates and the clock-loss timer are drawn in Magic, each by one Tcl script under layout/ that places the kit's generated devices and draws every wire from a few named parameters (`make layout`). The procedures that the scripts share, such as painting on the 5 nm grid, placing a kit device by the centre of its diffusion, labelling the ports and writing the GDS, are kept in layout/draw.tcl, which every script sources first. Each cell has its own configuration of kind analog (signoff/CELL.toml), which runs the kit's DRC deck, LVS against the cell's netlist, a capacitance-only extraction and one row on the cell alone. The loop benches simulate the extracted netlists. The buffer and the caps are still simulated from their schematics.
 
-The sizes, areas and rows on each cell alone come from the cell configurations in the whole run of `.ci/run` on a clean clone of commit f7f457f, on the extracted layout. The extracted wiring was read from the extractions before the OTA's cascode bias diode was widened and was not read again.
+The sizes, areas and rows on each cell alone come from the cell configurations in the whole run of `.ci/run` on a clean clone of commit f7f457f, on the extracted layout, and for the OTA from the run of commit 2323841 after its PMOS sources and cascodes were widened. The OTA's extracted wiring is the sum of the capacitors in its extraction in the run of commit 2fa1aa4, and that of the other cells was read before and not read again.
 
 | Cell | Size | Area | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|
-| ota | 55.9 x 78.5 um | 4391 um² | 339 fF, about 100 fF of it the resistor bodies | output error at most 0.15 mV, 0.123 mV worst (ff_cold) |
+| ota | 55.9 x 86.5 um | 4838 um² | 380 fF, read on commit 2fa1aa4 | output error at most 0.15 mV, 0.081 mV worst (ff_cold); PMOS sources at least 50 mV out of triode, 56.8 mV worst (ss_hot) |
 | sw_array | 63.3 x 20.5 um | 1313 um² | 136 fF | time constant of SC and SR at most 100 ns, 83 ns worst (ss_hot) |
 | level_shifter | 19.7 x 11.5 um | 230 um² | 13.3 fF | delay at most 3 ns, 2.47 ns worst (ss_hot) |
 | level_shifter_low | 19.7 x 11.5 um | 230 um² | 13.1 fF | delay at most 3 ns, 2.29 ns worst (ss_hot) |
@@ -165,7 +165,7 @@ The sizes, areas and rows on each cell alone come from the cell configurations i
 | sw_sense | 9.4 x 13.1 um | 125 um² | 9.5 fF | 50 % delay into its loads at most 1 ns, 0.53 ns worst (ss_hot) |
 | clock_timer | 53.2 x 57.8 um | 3077 um² | 107.5 fF, about 80 fF of it the resistor bodies | time from a falling to force rising from 2 to 50 us, 4.26 us (ff_cold) to 8.99 us (ss_cold) |
 
-In the OTA the input pair is drawn as ABBA, the PMOS sources as AABBBBAA, the cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel, and SH sits at the end with its verticals set further out, so that H is kept away from O and from the gate tracks of the other switches. The output node of the OTA carries 11.4 fF of extracted wiring (19.4 fF with the drain junctions, from an AC run of the extracted OTA at tt), and node o of the switch array 7.0 fF (18.6 fF with SZ, SP and SH, c_o_ff of the sw_array bench at tt), which with the 10 fF estimate for the route between them keeps O near 48 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
+In the OTA the input pair is drawn as ABBA, the PMOS sources and the PMOS cascodes as AABBBBAA, the NMOS cascodes and sinks as ABBA, and each of these rows has a dummy at both ends. The VR divider is two rhigh resistors of four bars each, interleaved, with a dummy bar at each end, and the 45 um MIM of VR lies over the NMOS rows. In the switch array SAV sits beside SBG and SR beside SZ, because their injections must cancel, and SH sits at the end with its verticals set further out, so that H is kept away from O and from the gate tracks of the other switches. The output node of the OTA carries 17.1 fF with the drain junctions (cout_ff of the ota_ac bench at tt in the run of commit 2323841), and node o of the switch array 7.0 fF (18.6 fF with SZ, SP and SH, c_o_ff of the sw_array bench at tt), which with the 10 fF estimate for the route between them keeps O near 46 fF against the 60 fF allowed. The 30 fF of cshunt that the benches add to every node comes on top of this in simulation.
 
 In each level shifter the latch is mirrored about the centre line of the cell, so the input device, keeper and latch PMOS of one side are the mirror image of those of the other, and the q and qb lines run the same length to the gates across. The q and qb tracks are placed a track apart, and the inb line crosses the latch in Metal5, to keep the coupling between the two sides under 0.8 fF. The thin-oxide input inverter sits in its own vdd_logic well, 1.9 um from the vs well. The delay row of each shifter is measured into the gates that its output drives in the switch network (the reset device of the clock-loss timer and a decode NOR for A, a decode NAND for B), and each driver row into the gates of its largest switches and the sense gate on en. In each driver the 4.5 um MIM lies over the first inverters, and its top plate reaches the on node through TopMetal1. In the clock-loss timer the 52 um MIM of the ramp covers the resistor and all six devices, and its top plate reaches the ramp through TopMetal1 and an island below the plate. The ramp resistor is drawn as twelve straight rhigh bars of 56.62 um in series, the effective length that the kit's model gives the schematic's bent resistor (l = 56 um, b = 11). Its bench also prints, with no row, the time for force to fall once a returns (15 to 31 ns over the corners) and the ramp 3 us later (at most 3.2 mV), and the run fails if force does not fall.
 

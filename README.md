@@ -123,9 +123,17 @@ At ss_hot the wide INL comes closest to the stretch row. The OTA's PMOS cascodes
 
 ## Simulation rate and CI time
 
-The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). The loop bench at tt, alone on the machine, costs 2.76 s of CPU per us of loop time (figure cpu_s_per_us, `signoff sim signoff/laurel.toml loop --corner tt` on commit 4380035, every drawn cell extracted), against the 3 s per us allowed. With the OTA's cascode bias diode widened, the same run alone on commit db6d305 cost 2.86 s per us. Every transient bench prints the same figure. A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time in a run of the loop at tt, made before the switch array reached its present layout, and moved Vout at x = 0.4 by 33 uV. Against the same run at reltol 1e-4 the loop read 82 uV high at trtol 10 and 49 uV high at trtol 7.
+The benches run with method=gear, reltol=1e-3, trtol=10 and cshunt=3e-14 (see "Loop and benches" in the design failures). Every transient bench prints its CPU time per us of loop time (cpu_s_per_us). A trtol of 10 rather than the default of 7 saved about 13 % of the CPU time of the loop at tt and moved Vout at x = 0.4 by 33 uV. The offset, drift, linearity, step and start-up benches run the phase generator's 15 gates as XSPICE digital gates (logic_digital=1, with xtrtol=10 so that ngspice keeps the deck's trtol), which saves about 15 % of their CPU time. The loop, supply, reset, model and the runs outside CI keep its kit cells, because the switch timing, rail and current rows are read from them (Design failures, Simulation rate).
 
-The clean-clone run of `.ci/run` on commit 9fc74f5 took 31.0 minutes on 8 cores and used 202 minutes of CPU (user time of the run and its children), the model bench and its fault included. On 2 cores the same work takes about 101 minutes, estimated from that CPU time and not measured on 2 cores, which is inside the 120 minutes allowed. With every bench running at once, the loop benches of that run cost 3.14 to 3.38 s of CPU per us, against 2.76 s alone.
+Machines differ in speed by up to two times, so the times below come with the CPU that they took and the rate of the loop bench alone in the same sitting, from which you can scale them to your machine.
+
+| Run, on a clean clone with an empty HOME | Wall time | CPU (user) |
+|---|---|---|
+| `.ci/run` on 8 cores, commit 2323841 | 27.5 min | 188 min |
+| `.ci/run` pinned to 2 cores with taskset, commit 6f3687a | TWOCORE_WALL | TWOCORE_CPU |
+| loop bench alone at tt (`signoff sim signoff/laurel.toml loop --corner tt`) | LOOPALONE | |
+
+In the 8-core run the loop benches and the benches that share them cost 2.7 to 3.8 s of CPU per us. Of its 188 CPU-minutes the step bench took about 47, the start-up bench 35, the linearity bench 33, the offset samples 22, the loop 9, the model bench's transistor loop 6 and the reruns of the two tail-slip faults 11, and the cell configurations, flow and unit tests the rest. The step and start-up benches are long because each case must run 120 us past the step and 98 us past reset to show the rows of 100 and 200 us, and their loop time is the plan's. `make check` runs the 14 cell configurations beside the whole loop, so they fill the cores that the longest benches leave idle.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These runs check cases that the rows of CI do not reach. Each was run once with the command shown, on commit 4380035 after `make all`, and its figures are copied from what the bench printed. Every run simulates the drawn cells extracted, as the loop benches do, which is every cell of the design but the buffer and the caps. The benches are listed in signoff/laurel.toml with no row (the crossings in signoff/crossings.toml), so `signoff run` leaves them out.
+These runs check cases that the rows of CI do not reach. Each was run once on commit 6f3687a after `make all`, by `make -k -j6 outside` (which calls `signoff sim signoff/laurel.toml BENCH --corner CORNER --out build/outside/BENCH.CORNER` for each case) and `make crossings`, and its figures are copied from what the bench printed. Every run simulates the drawn cells extracted, as the loop benches do, which is every cell of the design but the buffer and the caps, and the phase generator as its kit cells. The benches are listed in signoff/laurel.toml with no row, so `signoff run` leaves them out, and the crossings are in runs/crossings.toml.
 
 ## Clock loss and logic-rail loss
 
@@ -8,10 +8,10 @@ The clock stops low in sub-phase i (case 0) or high in sub-phase c (case 1), or 
 
 | Command | Corner | Case 0 | Case 1 | Case 2 | Largest field at 20 us |
 |---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml freeze --corner ss_hot` | ss_hot | 6.45 us | 6.45 us | 6.45 us | 1 uV |
-| `signoff sim signoff/laurel.toml freeze --corner ff_cold` | ff_cold | 4.27 us | ngspice stops at 11.25 us | 4.27 us | 0 uV in cases 0 and 2 |
+| `signoff sim signoff/laurel.toml freeze --corner ss_hot` | ss_hot | 6.45 us | 6.45 us | 6.45 us | 0 V |
+| `signoff sim signoff/laurel.toml freeze --corner ff_cold` | ff_cold | 4.27 us | 4.27 us | 4.27 us | 0 V |
 
-At ff_cold ngspice stops in case 1 as the timer latches, with a time step too small. On commit f5c55b9, with the timer and the gates still simulated from their schematics, the same bench ran all three cases at ff_cold (4.14 us each, no field left). The case stays open in the pending list.
+On commit 4380035 ngspice stopped in case 1 at ff_cold with a time step too small as the timer latched. On this commit the same case runs through.
 
 ## Vout held from the end of a to the end of p
 
@@ -19,17 +19,10 @@ Cc samples Vout when SR opens at the end of sub-phase p, 985 ns after the pad ki
 
 | Command | Corner | Case 1 | Case 2 | Case 3 |
 |---|---|---|---|---|
-| `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -8 uV | 5.8 uV | 33 uV, missed |
-| `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | 0 uV | -21.2 uV, missed | 21 uV, missed |
+| `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -7 uV | 65.3 uV, missed | 14 uV |
+| `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | 0 uV | -21.7 uV, missed | 22 uV, missed |
 
-After the OTA's cascode bias diode was widened (Design failures, Model), both runs were made again on commit 9755ecb after `make all`:
-
-| Command | Corner | Case 1 | Case 2 | Case 3 |
-|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml hold --corner ss_hot` | ss_hot | -7 uV | 6.1 uV | 33 uV, missed |
-| `signoff sim signoff/laurel.toml hold --corner ff_cold` | ff_cold | 0 uV | -21.2 uV, missed | 22 uV, missed |
-
-Vout has recovered from the pad kick by the end of a in every case (it moves by less than 1 uV over the last 50 ns of a). The difference is a step at the a to p edge, where O goes from M to Vout and couples into H, and at ss_hot a further shift of Vout against H once SP loads it with the OTA's output current. Both are the same in every sample. The three layouts tried and their figures are in Design failures (Layout, H stepped at the a to p edge).
+On commit 9755ecb, before the OTA's PMOS sources and cascodes were widened and the buffer's Miller capacitors grew to 21 um, the same runs gave -7, 6.1 and 33 uV at ss_hot and 0, -21.2 and 22 uV at ff_cold. The step at the a to p edge, where O goes from M to Vout and couples into H, is the same in every sample (Design failures, Layout). The ss_hot case at x = -0.5 grew from 6.1 to 65.3 uV and has not been traced yet.
 
 ## Both ends of the stretch range
 
@@ -37,29 +30,35 @@ The loop runs at x = -0.8 and 0.8 from its own preset, with both strays. The fig
 
 | Command | Corner | Vout / vs at x = -0.8 | Q1 / Q2 - 1 | Vout / vs at x = 0.8 | Q1 / Q2 - 1 |
 |---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml stiction --corner tt` | tt | 0.1003 | -0.23 % | 0.8998 | 0.12 % |
-| `signoff sim signoff/laurel.toml stiction --corner ss_cold` | ss_cold | 0.1003 | -0.25 % | 0.8998 | 0.08 % |
-| `signoff sim signoff/laurel.toml stiction --corner ss_hot` | ss_hot | 0.1006 | -0.45 % | 0.8990 | 0.67 % |
-| `signoff sim signoff/laurel.toml stiction --corner ff_cold` | ff_cold | 0.1002 | -0.16 % | 0.8998 | 0.09 % |
+| `signoff sim signoff/laurel.toml stiction --corner tt` | tt | 0.1003 | -0.24 % | 0.8998 | 0.09 % |
+| `signoff sim signoff/laurel.toml stiction --corner ss_cold` | ss_cold | 0.1003 | -0.25 % | 0.8999 | 0.07 % |
+| `signoff sim signoff/laurel.toml stiction --corner ss_hot` | ss_hot | 0.1007 | -0.48 % | 0.8994 | 0.39 % |
+| `signoff sim signoff/laurel.toml stiction --corner ff_cold` | ff_cold | 0.1002 | -0.17 % | 0.8998 | 0.09 % |
 
-## Power-up with vdd_logic 50 us late
+## Power-up with vdd_logic, or vdd_logic and ibias, 50 us late
 
-vs comes up at 1 us and vdd_logic at 50 us, with clk and rst_n low until the logic rail is up. The figures are taken from 1.5 to 50 us: the largest product of the z and s gate nets (zero when no pad switch pair is ever on together), the largest voltage across either gap, and the largest current from vs. The last figure is Vout minus (1 + x) vs/2 at x = 0.4 once the loop has run 25 us. No pad switch pair conducts, because z and s are never both above a threshold (a product of 2.5e-7 V² is 0.5 mV on one gate at vs). The largest gap voltage, 1.6 mV at ss_hot, pulls with (1.6 mV / 2.72 V)² = 3.5e-7 of the pull-in force, so no field of any weight reaches the gaps.
+vs comes up at 1 us and vdd_logic at 50 us, with clk and rst_n low until the logic rail is up. In case 0 ibias ramps with vs, and in case 1 it arrives with vdd_logic, 50 us late. The figures are taken from 1.5 to 50 us: the largest product of the z and s gate nets (zero when no pad switch pair is ever on together), the largest voltage across either gap, and the largest current from vs. The last figure is Vout minus (1 + x) vs/2 at x = 0.4 once the loop has run 25 us.
 
-| Command | Corner | z times s | Gap A | Gap B | Peak current from vs | Vout error after start |
-|---|---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml sequencing --corner tt` | tt | 1.3e-9 V² | 4.9 uV | 4.7 uV | 173 uA | 0.16 mV |
-| `signoff sim signoff/laurel.toml sequencing --corner ss_cold` | ss_cold | 7.8e-12 V² | 0.24 mV | 0.23 mV | 150 uA | 0.13 mV |
-| `signoff sim signoff/laurel.toml sequencing --corner ss_hot` | ss_hot | 2.5e-7 V² | 1.61 mV | 1.58 mV | 169 uA | -0.60 mV |
-| `signoff sim signoff/laurel.toml sequencing --corner ff_cold` | ff_cold | 4.1e-9 V² | 0.25 uV | 0.25 uV | 177 uA | 0.31 mV |
+| Command | Corner | Case | z times s | Gap A | Gap B | Peak current from vs | Vout error after start |
+|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/laurel.toml sequencing --corner tt` | tt | 0 | 1.3e-9 V² | 2.7 uV | 2.7 uV | 173 uA | 0.18 mV |
+| | tt | 1 | 2.2e-4 V² | 2.63 V | 1.42 V | 2404 uA | 0.18 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner ss_cold` | ss_cold | 0 | 8.2e-12 V² | 0.27 mV | 0.26 mV | 150 uA | 0.14 mV |
+| | ss_cold | 1 | 2.6e-4 V² | 2.39 V | 1.23 V | 1700 uA | 0.01 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner ss_hot` | ss_hot | 0 | 2.5e-7 V² | 1.68 mV | 1.65 mV | 170 uA | -0.60 mV |
+| | ss_hot | 1 | 1.8e-4 V² | 2.39 V | 1.26 V | 1356 uA | -0.79 mV |
+| `signoff sim signoff/laurel.toml sequencing --corner ff_cold` | ff_cold | 0 | 4.1e-9 V² | 0.28 uV | 0.28 uV | 177 uA | 0.33 mV |
+| | ff_cold | 1 | ngspice stopped with a time step too small at 4.9 us | | | | |
+
+With ibias present, no pad switch pair conducts before vdd_logic and no field of any weight reaches the gaps: the largest gap voltage, 1.7 mV at ss_hot, pulls with (1.7 mV / 2.72 V)² = 4e-7 of the pull-in force. With ibias late as well (case 1, case V12 of the review of the built design), the level shifters' power-up pull, which is a mirror of ibias, is missing, and gap A reaches 2.39 to 2.63 V, close to the pull-in voltage of 2.72 V, with up to 2.4 mA drawn from vs. The loop still starts once the logic rail and the bias are up. The case stands in the pending list.
 
 ## Residue of the autozero kick on M
 
-When za closes, the OTA output comes from H and kicks C3. The figure is M minus VR at the end of sub-phase a in the 12th sample, at x = 0 (case 1) and x = 0.5 (case 2). The difference is the residue that the autozero leaves, and it reaches Vout about five times larger, so 0.27 mV on M is about 1.35 mV at Vout, 0.18 % of the 0.75 V that x = 0.5 puts on Vout. That is inside the 0.35 % of the sensitivity budget that case R7 of the design review sets aside for it.
+When za closes, the OTA output comes from H and kicks C3. The figure is M minus VR at the end of sub-phase a in the 12th sample, at x = 0 (case 1) and x = 0.5 (case 2). The difference is the residue that the autozero leaves, and it reaches Vout about five times larger, so 0.27 mV on M is about 1.3 mV at Vout, 0.18 % of the 0.75 V that x = 0.5 puts on Vout. That is inside the 0.35 % of the sensitivity budget that case R7 of the design review sets aside for it.
 
 | Command | Corner | Case 1 | Case 2 | Residue at x = 0.5 |
 |---|---|---|---|---|
-| `signoff sim signoff/laurel.toml residue --corner ss_hot` | ss_hot | 9 uV | 279 uV | 0.27 mV on M |
+| `signoff sim signoff/laurel.toml residue --corner ss_hot` | ss_hot | 7 uV | 268 uV | 0.26 mV on M |
 
 ## Pad-driver skew
 
@@ -69,10 +68,10 @@ The gate skew is the time from sb falling through vs/2 (the PMOS of SAV closing)
 
 | Command | Corner | Case | Gate skew | Vout error at the sample | Vout error 5 ns before the edge | SBG off to z on |
 |---|---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml pad_skew --corner tt` | tt | undelayed | 0.364 ns | 0.2840 mV | 0.1440 mV | 3.67 ns |
-| | tt | delayed | 2.377 ns | 0.2840 mV | 0.1440 mV | 1.59 ns |
+| `signoff sim signoff/laurel.toml pad_skew --corner tt` | tt | undelayed | 0.363 ns | 0.3110 mV | 0.1709 mV | 3.67 ns |
+| | tt | delayed | 2.377 ns | 0.3107 mV | 0.1706 mV | 1.59 ns |
 
-The delay added 2.013 ns of skew at the gates. Vout moved by -0.04 uV at the sample and by -0.05 uV 5 ns before the edge, both far inside 0.2 mV. The bench compares Vout at the sample with vs at the same instant, where vs dips by 0.33 mV at the clock edge, so its first reading is about 0.14 mV above its second. The loop benches read vs 50 ns ahead of the sample for that reason (Design failures, Loop and benches). This run was made on commit 4380035 with the delay resistor at 2.65 kOhm, its value in the committed patch.
+The delay added 2.014 ns of skew at the gates. Vout moved by -0.29 uV at the sample and 5 ns before the edge, far inside 0.2 mV. The bench compares Vout at the sample with vs at the same instant, where vs dips by 0.33 mV at the clock edge, so its first reading is about 0.14 mV above its second. The loop benches read vs 50 ns ahead of the sample for that reason (Design failures, Loop and benches).
 
 ## Reset released in each sub-phase
 
@@ -82,20 +81,20 @@ The figures are the smallest break-before-make gap, the shortest pulse on any ga
 
 | Command | Corner | Release in | First a | Smallest gap | Shortest pulse | z with s | SZ, SP, SH | Vout error |
 |---|---|---|---|---|---|---|---|---|
-| `signoff sim signoff/laurel.toml release --corner tt` | tt | p | 2 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
-|  | tt | c | 3 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
-|  | tt | i | 3 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
-|  | tt | a | 4 us | 2.73 ns | 486 ns | 0 ns | 0 ns | 0.058 mV |
-| `signoff sim signoff/laurel.toml release --corner ss_hot` | ss_hot | p | 2 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.765 mV |
-|  | ss_hot | c | 3 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.765 mV |
-|  | ss_hot | i | 3 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.765 mV |
-|  | ss_hot | a | 4 us | 4.39 ns | 477 ns | 0 ns | 0 ns | -0.756 mV |
-| `signoff sim signoff/laurel.toml release --corner ff_cold` | ff_cold | p | 2 us | 1.86 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
-|  | ff_cold | c | 3 us | 1.87 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
-|  | ff_cold | i | 3 us | 1.87 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
-|  | ff_cold | a | 4 us | 1.87 ns | 490 ns | 0 ns | 0 ns | 0.227 mV |
+| `signoff sim signoff/laurel.toml release --corner tt` | tt | p | 2 us | 1.94 ns | 486 ns | 0 ns | 0 ns | 0.085 mV |
+|  | tt | c | 3 us | 1.94 ns | 486 ns | 0 ns | 0 ns | 0.084 mV |
+|  | tt | i | 3 us | 1.94 ns | 486 ns | 0 ns | 0 ns | 0.084 mV |
+|  | tt | a | 4 us | 1.94 ns | 486 ns | 0 ns | 0 ns | 0.085 mV |
+| `signoff sim signoff/laurel.toml release --corner ss_hot` | ss_hot | p | 2 us | 3.17 ns | 477 ns | 0 ns | 0 ns | -0.771 mV |
+|  | ss_hot | c | 3 us | 3.17 ns | 477 ns | 0 ns | 0 ns | -0.770 mV |
+|  | ss_hot | i | 3 us | 3.17 ns | 477 ns | 0 ns | 0 ns | -0.770 mV |
+|  | ss_hot | a | 4 us | 3.17 ns | 477 ns | 0 ns | 0 ns | -0.760 mV |
+| `signoff sim signoff/laurel.toml release --corner ff_cold` | ff_cold | p | 2 us | 1.30 ns | 490 ns | 0 ns | 0 ns | 0.248 mV |
+|  | ff_cold | c | 3 us | 1.30 ns | 490 ns | 0 ns | 0 ns | 0.247 mV |
+|  | ff_cold | i | 3 us | 1.30 ns | 490 ns | 0 ns | 0 ns | 0.247 mV |
+|  | ff_cold | a | 4 us | 1.30 ns | 490 ns | 0 ns | 0 ns | 0.247 mV |
 
-At tt the Vout error agrees with that of the loop bench (0.057 mV) within 1 uV, so the release point leaves no trace once the loop runs.
+At tt the Vout error agrees with that of the loop bench in the CI run (0.084 mV) within 1 uV, so the release point leaves no trace once the loop runs. The gaps read both gate nets of each switch.
 
 ## Crossings of the ranges
 
@@ -109,24 +108,4 @@ The locked corners put slow transistors with the low supply and worst-case passi
 | ss_hot_bcs | ss | 3.0 V | 1.08 V | 125 C | bcs |
 | ff_cold_wcs | ff | 3.6 V | 1.32 V | -40 C | wcs |
 
-The shortest bench of each block was run once at each corner with `signoff sim signoff/crossings.toml BENCH --corner CORNER`, with the bench of the row and the corner of the column. Every row is met at every crossing.
-
-| Bench, figure | Row, limit | ss_cold | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|---|
-| ota_dc, out_error_mv | ota_output_error, at most 0.15 mV | 0.024 mV | 0.022 mV | 0.024 mV | 0.022 mV | 0.083 mV |
-| ota_ac, phase_margin_deg | ota_stability, at least 60 deg | 86.7 deg | 86.5 deg | 86.7 deg | 86.7 deg | 86.6 deg |
-| buffer_ac, phase_margin_deg | buffer_stability, at least 60 deg | 79.7 deg | 62.2 deg | 64.3 deg | 62.0 deg | 82.3 deg |
-| buffer_tran, settle_ns | buffer_recovery, at most 800 ns | 386 ns | 423 ns | 359 ns | 461 ns | 389 ns |
-| level_shifter, slowest rise or fall of either shifter | none | 1.75 ns | 1.85 ns | 1.75 ns | 2.52 ns | 0.91 ns |
-| level_shifter, powerup_ok | none (sub-phase a without vdd_logic) | 1 | 1 | 1 | 1 | 1 |
-| sw_array, settle_tau_ns | switch_settling, at most 100 ns | 68.9 ns | 55.2 ns | 68.9 ns | 82.8 ns | 33.5 ns |
-| loop, vm_error_mv | function, ±15 mV | 0.009 mV | -0.122 mV | 0.325 mV | -0.052 mV | -0.048 mV |
-| loop, min_gap_ns | switch_gap, at least 1 ns | 3.05 ns | 3.33 ns | 2.95 ns | 4.29 ns | 1.93 ns |
-| loop, edge_ns | switch_edge, at most 30 ns | 17.6 ns | 19.7 ns | 17.2 ns | 25.2 ns | 11.4 ns |
-| loop, pulse_ns | switch_pulse, at least 400 ns | 485 ns | 483 ns | 485 ns | 478 ns | 490 ns |
-| loop, overlap_ns | switch_overlap, 0 ns | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| loop, pad_overlap_ns | none (z with s) | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
-| loop, rail_excess_v | rail_excess, at most 0.1 V | 0.069 V | 0.044 V | 0.069 V | 0.033 V | 0.055 V |
-| loop, vmax_device_v | none (3.3 V rating) | 3.05 V | 3.04 V | 3.05 V | 3.03 V | 3.66 V |
-
-The buffer keeps the least margin. Its phase margin falls to 62.0 deg at ss_hot_bcs and 62.2 deg at ff_hot_low, in both cases with 40 pF at mid-range input. Its Miller capacitors are kit MIM capacitors with rhigh resistors in series, and best-case passives take 15 deg of margin at ss_cold (79.7 against 64.3 deg). The OTA, level-shifter and switch-array figures in the table are the same at ss_cold and ss_cold_bcs, because the only kit resistors and capacitors in their benches are the VR divider of the OTA and its capacitor. At ff_cold_wcs the largest device voltage is 3.66 V, the overstress at vs = 3.6 V that Laurel-Balance states under Results.
+CROSSINGS

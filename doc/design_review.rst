@@ -155,7 +155,7 @@ Once every row was met at every corner, the netlists, benches, scripts and docum
    * - V6
      - The runs outside CI predated the OTA's last bias change, the crossings left out the timer, drivers and gates, and the crossings configuration sat where CI runs every configuration but did not run it.
      - serious
-     - Every run outside CI is made again on the final commit, and the crossings configuration holds the shortest bench and row of every block and is run by `make crossings`, outside the folder that CI runs.
+     - Every run outside CI is made again on one commit (`make outside`), and the crossings configuration holds the shortest bench and row of every block and is run by `make crossings`, outside the folder that CI runs.
      - Runs outside CI
    * - V10
      - The planted tail slip of the OTA moved Vout by 16 to 43 mV but was caught only through model_agreement at ss_hot.
@@ -170,8 +170,8 @@ Once every row was met at every corner, the netlists, benches, scripts and docum
    * - V12
      - With ibias arriving after vs, only the keepers of the level shifters set their power-up state.
      - minor
-     - A sequencing case with ibias and vdd_logic 50 us late.
-     - Runs outside CI, Power-up with vdd_logic or ibias late
+     - A sequencing case with ibias and vdd_logic 50 us late. It shows the case: gap A reaches 2.39 to 2.63 V before the bias is up. A pull that needs no bias is not built yet, and the case stands in the pending list.
+     - Runs outside CI, Power-up with vdd_logic, or vdd_logic and ibias, 50 us late
    * - V13
      - The gap and overlap measures read only the NMOS gate net of each switch, though its PMOS gate net turns one driver stage earlier.
      - minor

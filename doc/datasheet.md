@@ -142,6 +142,8 @@ The OTA and the switch network are drawn in Magic, each cell with its own DRC, L
 
 Every row above is met. These parts of the design stay open, each in the open list of the project with its best figure:
 
-- Hold from the end of a to the end of p. Vout moves by up to 33 uV at ss_hot and 22 uV at ff_cold, against the 20 uV that the design review sets for it (case T1), in runs of the loop outside CI on commit 9755ecb with the drawn cells extracted. The move is a step at the a to p edge, the same in every sample.
-- Clock loss at ff_cold with the clock stopped high in sub-phase c. ngspice stops with a time step too small at 11.25 us as the timer latches, so that case has no figure. The timer acts after 6.45 us at ss_hot and after 4.27 us in the other two cases at ff_cold.
+- Hold from the end of a to the end of p. Vout moves by up to 65.3 uV at ss_hot (x = -0.5) and 22 uV at ff_cold, against the 20 uV that the design review sets for it (case T1), in runs of the loop outside CI on commit 6f3687a with the drawn cells extracted.
+- Power-up with ibias arriving 50 us after vs. The level shifters lose their power-up state, and gap A reaches 2.39 to 2.63 V before the bias is up.
+- Pad B at start-up. With the stray-free sensor and C4 starting at a rail, pad_b goes up to 0.177 V below vss at an i to a edge (ff_cold), against the 0.1 V that the row rail_excess holds in the loop bench.
+- Interlock gaps without the simulator's 30 fF per node. With cshunt at 10 fF the smallest gap at ff_cold is 0.75 ns against 1 ns.
 - The electrostatic self-test is not built.

@@ -108,4 +108,34 @@ The locked corners put slow transistors with the low supply and worst-case passi
 | ss_hot_bcs | ss | 3.0 V | 1.08 V | 125 C | bcs |
 | ff_cold_wcs | ff | 3.6 V | 1.32 V | -40 C | wcs |
 
-CROSSINGS
+`make crossings` ran `signoff run runs/crossings.toml`, the shortest bench of every block at each of these corners, judged by the rows of each block's own configuration with the same limits. It ended SIGNOFF PASS, with all 23 rows met at every crossing.
+
+| Bench, figure | Row, limit | ss_cold | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| ota_dc, out_error_mv | ota_output_error, at most 0.15 mV | 0.022 mV | 0.021 mV | 0.022 mV | 0.021 mV | 0.081 mV |
+| ota_ac, phase_margin_deg | ota_stability, at least 60 deg | 86.7 deg | 85.8 deg | 86.0 deg | 85.9 deg | 86.6 deg |
+| buffer_ac, phase_margin_deg | buffer_stability, at least 60 deg | 78.5 deg | 62.0 deg | 63.8 deg | 62.1 deg | 80.4 deg |
+| buffer_tran, settle_ns | buffer_recovery, at most 800 ns | 434 ns | 341 ns | 350 ns | 458 ns | 431 ns |
+| level_shifter_delay, delay_ns | shifter_delay, at most 3 ns | 1.71 ns | 1.80 ns | 1.71 ns | 2.47 ns | 0.89 ns |
+| level_shifter_low_delay, delay_ns | shifter_low_delay, at most 3 ns | 1.60 ns | 1.68 ns | 1.60 ns | 2.29 ns | 0.84 ns |
+| clock_timer_act, act_us | clock_timer_act, 2 to 50 us | 8.99 us | 3.06 us | 4.48 us | 3.21 us | 8.50 us |
+| pad_driver_edge, edge_ns | pad_driver_edge, at most 2 ns | 0.38 ns | 0.51 ns | 0.35 ns | 0.56 ns | 0.32 ns |
+| sw_driver_edge, edge_ns | sw_driver_edge, at most 2 ns | 0.36 ns | 0.39 ns | 0.36 ns | 0.49 ns | 0.24 ns |
+| sw_inv_delay, delay_ns | sw_inv_delay, at most 1 ns | 0.37 ns | 0.36 ns | 0.37 ns | 0.41 ns | 0.29 ns |
+| sw_nand2_delay, delay_ns | sw_nand2_delay, at most 1 ns | 0.39 ns | 0.38 ns | 0.39 ns | 0.44 ns | 0.33 ns |
+| sw_nand3_delay, delay_ns | sw_nand3_delay, at most 1 ns | 0.40 ns | 0.38 ns | 0.40 ns | 0.44 ns | 0.33 ns |
+| sw_nand4_delay, delay_ns | sw_nand4_delay, at most 1 ns | 0.49 ns | 0.46 ns | 0.49 ns | 0.54 ns | 0.39 ns |
+| sw_nor2_delay, delay_ns | sw_nor2_delay, at most 1 ns | 0.34 ns | 0.31 ns | 0.34 ns | 0.37 ns | 0.26 ns |
+| sw_aoi21_delay, delay_ns | sw_aoi21_delay, at most 1 ns | 0.29 ns | 0.26 ns | 0.29 ns | 0.32 ns | 0.22 ns |
+| sw_sense_delay, delay_ns | sw_sense_delay, at most 1 ns | 0.46 ns | 0.47 ns | 0.46 ns | 0.53 ns | 0.39 ns |
+| sw_array, settle_tau_ns | switch_settling, at most 100 ns | 68.9 ns | 55.2 ns | 68.9 ns | 82.8 ns | 33.5 ns |
+| loop, vm_error_mv | function, ±15 mV | 0.020 mV | -0.090 mV | 0.351 mV | -0.015 mV | -0.029 mV |
+| loop, min_gap_ns | switch_gap, at least 1 ns | 2.19 ns | 2.37 ns | 2.15 ns | 3.08 ns | 1.33 ns |
+| loop, edge_ns | switch_edge, at most 30 ns | 18.2 ns | 20.5 ns | 17.8 ns | 26.0 ns | 11.8 ns |
+| loop, pulse_ns | switch_pulse, at least 400 ns | 485 ns | 483 ns | 485 ns | 478 ns | 490 ns |
+| loop, overlap_ns | switch_overlap, 0 ns | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
+| loop, pad_overlap_ns | none (z with s) | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns |
+| loop, rail_excess_v | rail_excess, at most 0.1 V | 0.069 V | 0.044 V | 0.073 V | 0.032 V | 0.055 V |
+| loop, vmax_device_v | none (Device voltages in the datasheet) | 3.05 V | 3.04 V | 3.05 V | 3.03 V | 3.66 V |
+
+The buffer keeps the least margin, 62.0 deg at ff_hot_low and 62.1 deg at ss_hot_bcs, each with 40 pF at mid-range input and the strays present. Its Miller capacitors are kit MIM, which best-case passives make about 10 % smaller, and they were widened from 20 to 21 um when these crossings first gave 59.8 deg (Design failures, Noise and stability benches). The clock-loss timer acts after 3.06 us at ff_hot_low, the shortest, inside its 2 to 50 us. At ff_cold_wcs the largest device voltage is 3.66 V, at vs = 3.6 V.

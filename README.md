@@ -131,7 +131,7 @@ Machines differ in speed by up to two times, so the times below come with the CP
 |---|---|---|
 | `.ci/run` on 8 cores, commit 2323841 | 27.5 min | 188 min |
 | `.ci/run` pinned to 2 cores with taskset, commit 6f3687a | TWOCORE_WALL | TWOCORE_CPU |
-| loop bench alone at tt (`signoff sim signoff/laurel.toml loop --corner tt`) | LOOPALONE | |
+| loop bench at tt on one core while the 2-core run held two others (`signoff sim signoff/laurel.toml loop --corner tt`, commit 6f3687a) | 3.36 s of CPU per us | 87.6 s |
 
 In the 8-core run the loop benches and the benches that share them cost 2.7 to 3.8 s of CPU per us. Of its 188 CPU-minutes the step bench took about 47, the start-up bench 35, the linearity bench 33, the offset samples 22, the loop 9, the model bench's transistor loop 6 and the reruns of the two tail-slip faults 11, and the cell configurations, flow and unit tests the rest. The step and start-up benches are long because each case must run 120 us past the step and 98 us past reset to show the rows of 100 and 200 us, and their loop time is the plan's. `make check` runs the 14 cell configurations beside the whole loop, so they fill the cores that the longest benches leave idle.
 

@@ -93,7 +93,10 @@ def raw_header(handle, path):
         if text == "Values:":
             raise BenchError(f"{path} is an ASCII raw file, not a binary one")
         if "Variables" in fields and text.startswith(("\t", " ")):
-            names.append(text.split())
+            # ngspice separates the fields by tabs, and noise names such as
+            # "body thermal noise" hold spaces
+            entry = text.strip()
+            names.append(entry.split("\t") if "\t" in entry else entry.split())
             continue
         key, colon, value = text.partition(":")
         if not colon:
@@ -101,8 +104,8 @@ def raw_header(handle, path):
         fields[key.strip()] = value.strip()
 
 
-def read_raw(path):
-    """Time and named vectors of a one-plot binary ngspice raw file."""
+def raw_plot(path, first):
+    """Variable entries and data table of a one-plot real binary raw file whose first variable is `first`."""
     if not os.path.exists(path):
         raise BenchError(f"{path} is missing")
     with open(path, "rb") as handle:
@@ -120,18 +123,20 @@ def read_raw(path):
         raise BenchError(f"{path}: expected real data, found flags {flags!r}")
     if len(names) != count or any(len(entry) < 3 or entry[0] != str(index) for index, entry in enumerate(names)):
         raise BenchError(f"{path}: the variable list does not match No. Variables = {count}")
-    if names[0][1].lower() != "time":
-        raise BenchError(f"{path}: the first variable is {names[0][1]}, not time")
+    if names[0][1].lower() != first:
+        raise BenchError(f"{path}: the first variable is {names[0][1]}, not {first}")
     if points < 2:
         raise BenchError(f"{path} holds {points} points")
     expected = 8 * count * points
     if len(data) != expected:
         raise BenchError(f"{path}: {len(data)} bytes of data where {count} variables of {points} points need "
                          f"{expected} (truncated, or more than one plot)")
+    return names, np.ascontiguousarray(np.frombuffer(data, dtype="<f8").reshape(points, count).T)
 
-    # split into vectors
-    table = np.ascontiguousarray(np.frombuffer(data, dtype="<f8").reshape(points, count).T)
-    del data
+
+def read_raw(path):
+    """Time and named vectors of a one-plot binary ngspice raw file."""
+    names, table = raw_plot(path, "time")
     if not np.isfinite(table).all():
         raise BenchError(f"{path} holds values that are not finite")
     time = table[0]
@@ -972,34 +977,8 @@ def caps_from_netlist(path):
 
 def read_noise_raw(path):
     """Frequency and named density vectors of a binary raw file of one .noise spectrum."""
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    with open(path, "rb") as handle:
-        fields, names, listing = {}, [], False
-        while True:
-            line = handle.readline()
-            if not line or len(line) > 4096:
-                raise BenchError(f"{path}: the header does not end in Binary:")
-            text = line.decode("ascii", "replace").rstrip("\r\n")
-            if text == "Binary:":
-                break
-            if listing and text.startswith("\t"):
-                # names hold spaces, such as "body thermal noise", so split on tabs
-                names.append(text.split("\t")[2] if text.count("\t") >= 3 else "")
-                continue
-            key, _, value = text.partition(":")
-            fields[key.strip()] = value.strip()
-            listing = key.strip() == "Variables"
-        data = handle.read()
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise BenchError(f"{path}: the header lacks the number of variables or points")
-    if len(names) != count or not names or names[0] != "frequency":
-        raise BenchError(f"{path}: expected {count} variables starting with frequency")
-    if "real" not in fields.get("Flags", "") or points < 2 or len(data) != 8 * count * points:
-        raise BenchError(f"{path}: not one real plot of {count} variables and {points} points")
-    table = np.frombuffer(data, dtype="<f8").reshape(points, count).T
+    entries, table = raw_plot(path, "frequency")
+    names = [entry[1] for entry in entries]
     frequency = table[0]
     if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
         raise BenchError(f"{path}: frequency is not rising")

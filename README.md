@@ -75,9 +75,9 @@ While rst_n is low, A is set and B cleared at once, which is sub-phase a. The re
 
 The Laurel-Balance datasheet lists every row at every corner from the whole run of `.ci/run` on a clean clone of commit 2323841 on 2026-12-24, which ended SIGNOFF PASS for signoff/laurel.toml (32 of 32 rows met, the four planted faults of that configuration caught, the lock compared) and for each of the 14 drawn cells. `make datasheet RUN=build/signoff/laurel` writes its table and plots from such a run.
 
-The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. The stability benches load the OTA with the switch array and the caps cell, and the buffer with the pad switches, the bench sensor and the caps cell. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis, and it now counts the buffer and the VR divider (29.3 uV at tt, 34.8 uV at ss_hot).
+The loop benches simulate the extracted layout (capacitance only) of the OTA and of every cell of the switch network, with the buffer and the caps as schematics, with junction areas and the estimated wire loads of the top level. signoff marks such a row "met on the schematic" because two blocks are still schematics. The stability benches load the OTA with the switch array and the caps cell, and the buffer with the pad switches, the bench sensor and the caps cell. Noise is an estimate from .noise and sampled kT/C, as ngspice has no periodic noise analysis, and it now counts the buffer and the VR divider (29.3 uV at tt, 34.8 uV at ss_hot). The start-up row is taken at x = 0.5 with the stray-free sensor, and with the strays present start-up takes longer.
 
-In the same run, with x = 0 the offset was 0.685, 0.706 and 0.684 mV at -40, 27 and 125 C. Every transient bench prints the largest voltage across any terminal pair of any device of the IP and of each block. The largest was 3.448 V at tt and 3.776 V at ff_cold (vs = 3.6 V), in the start-up bench, where pad_b goes up to 0.177 V below vss at an i to a edge. In the loop bench it was 3.343 V at tt and 3.655 V at ff_cold, in the latch of the B level shifter. The datasheet sets these figures against the kit's process specification and model cards.
+In the same run, with x = 0 the offset was 0.685, 0.706 and 0.684 mV at -40, 27 and 125 C. Every transient bench prints the largest voltage across any terminal pair of any device of the IP and of each block. The largest was 3.448 V at tt and 3.776 V at ff_cold (vs = 3.6 V), in the start-up bench, where pad_b goes up to 0.177 V below vss at an i to a edge. In the loop bench it was 3.343 V at tt and 3.655 V at ff_cold, in the latch of the B level shifter. These benches put 30 fF from every node to ground (ngspice's cshunt), which damps the kicks beyond the rails at the switching edges, so a circuit with less capacitance on its nodes sees larger voltages, most at the phase generator's thin-oxide devices and in the level shifters' latches. The datasheet sets these figures against the kit's process specification and model cards.
 
 ## Model
 

@@ -60,7 +60,7 @@ While rst_n is low the count is held in sub-phase a, and the release is taken on
 
 ### Device voltages
 
-Every transient bench prints the largest voltage across any terminal pair of any device of the IP, and of each block. The table gives the largest over the transient benches of the run named under Performance, on the schematic with the drawn cells extracted. The phase generator is counted in the benches that run it as kit cells (loop, supply and the model bench's loop).
+Every transient bench prints the largest voltage across any terminal pair of any device of the IP, and of each block. The table gives the largest over the transient benches of the run named under Performance, on the schematic with the drawn cells extracted. The phase generator is counted in the benches that run it as kit cells (loop, supply and the model bench's loop). Each of these benches puts 30 fF from every node to ground (ngspice's cshunt), inside the kit's cells too, which damps the kicks beyond the rails at the switching edges, so a circuit with less capacitance on its nodes sees larger voltages than the table, most at the phase generator's thin-oxide devices and in the level shifters' latches.
 
 | Block, largest voltage across a terminal pair | tt (3.3 V) | ss_cold (3.0 V) | ss_hot (3.0 V) | ff_cold (3.6 V) |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Every transient bench prints the largest voltage across any terminal pair of any
 
 The largest figure of the whole IP comes from the start-up bench, where the stray-free sensor and C4 starting at a rail push pad_b up to 0.177 V below vss at an i to a edge, so a dummy of SBO sees vs plus that excursion. In the loop bench, in steady operation, the largest is 3.343 V at tt and 3.655 V at ff_cold, in the latch of the B level shifter.
 
-The kit's process specification (SG13G2 Process Specification, Rev. 1.2, sections 2.4 and 2.5) gives VGS ≤ 3.3 V as the maximum at 27 C for the HV NMOS at a gate length of 0.6 um or more and for the HV PMOS at 0.5 um or more, and a drain-source breakdown of at least 5.3 V (BVDSS). The switches of the switch array are drawn at 0.45 um (NMOS) and 0.4 um (PMOS), below the lengths for which that rating is stated. The kit's ngspice model cards for the HV devices carry VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V and VDB_MAX and VSB_MAX of 1.6 V, and for the thin-oxide devices of the phase generator 1.6 V for every pair, with their SOA check switched off. Over the specified supply, the devices that switch between the rails therefore see up to vs across their gates: above the model cards' 3.0 V at every vs above 3.0 V, and above the process specification's 3.3 V at vs above 3.3 V. Laurel-Balance is specified and verified from 3.0 to 3.6 V. The figures are stated so that you can weigh the gate-oxide stress in your own reliability assessment.
+The kit's process specification (SG13G2 Process Specification, Rev. 1.2, sections 2.4 and 2.5) gives VGS ≤ 3.3 V as the maximum at 27 C for the HV NMOS at a gate length of 0.6 um or more and for the HV PMOS at 0.5 um or more, and a drain-source breakdown of at least 5.3 V (BVDSS). The switches of the switch array are drawn at 0.45 um (NMOS) and 0.4 um (PMOS), below the lengths for which that rating is stated. The kit's ngspice model cards for the HV devices carry VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of 3.0 V and VDB_MAX and VSB_MAX of 1.6 V, and for the thin-oxide devices of the phase generator 1.6 V for every pair, with their SOA check switched off. Over the specified supply, the devices that switch between the rails therefore see up to vs across their gates, and more during the kicks at the switching edges: above the model cards' 3.0 V at every vs above 3.0 V, and above the process specification's 3.3 V at vs above 3.3 V. Laurel-Balance is specified and verified from 3.0 to 3.6 V. The figures are stated so that you can weigh the gate-oxide stress in your own reliability assessment.
 
 ## Performance
 
@@ -115,6 +115,8 @@ Every row of the specification and of the project is listed below at the four si
 | sensor_charge | Largest error of a bench-sensor gap charge against C0/(1 - x) and C0/(1 + x), unequal C0 at x = -0.5 and 0.5 (%) | <= 0.01 % | 5e-06 |  |  |  | bench model of the sensor alone |
 | ota_output_error | OTA input-referred error as its output moves over 0.2 to 0.8 of vs, in every mismatch sample (mV) | <= 0.15 mV | 0.029 to 0.042 |  |  |  | extracted layout |
 <!-- end of results table -->
+
+The start-up row is taken at x = 0.5 with the stray-free sensor. With the strays present, start-up takes longer.
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The bench holds the loop in sub-phase a and in sub-phase i with the delivered cells (the OTA and the switch array extracted, the buffer and the caps as schematics), each OTA on its own 10 uA bias. The OTA's noise stored on C3 and its white noise integrated over sub-phase i, the kT/C of SZ, SR and SC, and the change of VR between the autozero and the release of SR act at the OTA input and reach Vout multiplied by C_N/(α(C1 + C2)), 5.1 to 5.4. The buffer's noise reaches Vout directly, taken at the pads when N is released and at Vout when it is read, so that only its 1/f noise cancels. The kT/C of C4 is divided by the loop gain, and that of each pad reaches Vout through C1/(C1 + C2). Of each per-sample variance, 2·BW/fs lands in the band from 10 Hz to 1 kHz at fs = 500 kHz. The bench also checks that the kit's rhigh resistors of the VR divider make their thermal noise. At tt the largest terms are the OTA's noise stored on C3 (16.0 uV), the buffer (15.1 uV), the OTA during integration (12.8 uV) and the kT/C of SR on P (10.5 uV), for 29.3 uV in all. Each term is printed by the noise bench at every corner.
 

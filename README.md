@@ -135,9 +135,9 @@ Machines differ in speed by up to two times, so the times below come with the CP
 | `.ci/run` on 8 cores, commit 88a0400 | 74.8 min | not measured; the benches' ngspice analyses took 256 min |
 | loop bench at tt alone on an idle machine after that run (`signoff sim signoff/laurel.toml loop --corner tt`, commit 88a0400) | 6.58 s of CPU per us | 183 s |
 
-In the 8-core run the loop benches and the benches that share them cost 2.7 to 3.8 s of CPU per us. Of its 188 CPU-minutes the step bench took about 47, the start-up bench 35, the linearity bench 33, the offset samples 22, the loop 9, the model bench's transistor loop 6 and the reruns of the two tail-slip faults 11, and the cell configurations, flow and unit tests the rest. The step and start-up benches are long because each case must run 120 us past the step and 98 us past reset to show the rows of 100 and 200 us, and their loop time is the plan's. `make check` runs the 14 cell configurations beside the whole loop, so they fill the cores that the longest benches leave idle.
+In the 8-core run of 2323841 the loop benches and the benches that share them cost 2.7 to 3.8 s of CPU per us. Of its 188 CPU-minutes the step bench took about 47, the start-up bench 35, the linearity bench 33, the offset samples 22, the loop 9, the model bench's transistor loop 6 and the reruns of the two tail-slip faults 11, and the cell configurations, flow and unit tests the rest. The step and start-up benches are long because each case must run 120 us past the step and 98 us past reset to show the rows of 100 and 200 us, and their loop time is the plan's. `make check` runs the 14 cell configurations beside the whole loop, so they fill the cores that the longest benches leave idle.
 
-Every run of `.ci/run` in the table ended SIGNOFF PASS for signoff/laurel.toml and all 14 cells. The 8-core run of 2323841 is inside the 30 minutes asked of it. The 8-core run of 88a0400, whose circuits and bench decks are those of 2323841, took 74.8 minutes on a machine where the loop bench alone ran at about twice the CPU per us of the 6f3687a sitting, and the loop bench inside it printed 13.1 s of CPU per us at tt against 2.7 to 3.8 in the run of 2323841, so it misses the 30 minutes and stands in the pending list. The 2-core run of 6f3687a takes 96.5 minutes against 60, inside CI's hard limit of 120 minutes only on a machine no slower than this one. The digital gates in the static benches and the parallel cell configurations cut less than a fifth of the CPU, and the rest is the loop time that the rows need, so this stands in the pending list.
+Every run of `.ci/run` in the table ended SIGNOFF PASS for signoff/laurel.toml and all 14 cells. The 8-core run of 2323841 is inside the 30 minutes asked of it. The 8-core run of 88a0400, whose circuits and bench decks are those of 2323841, took 74.8 minutes on a machine where the loop bench alone ran at about twice the CPU per us of the 6f3687a sitting, and the loop bench inside it printed 13.1 s of CPU per us at tt against 2.7 to 3.8 in the run of 2323841, so it misses the 30 minutes and stands in the pending list. The 2-core run of 6f3687a takes 96.5 minutes against 60, inside CI's hard limit of 120 minutes only on a machine no slower than this one. The digital gates in the static benches and the parallel cell configurations cut less than a fifth of the CPU, and the rest is the loop time that the rows need, so the 2-core time stands in the pending list too.
 
 The phase generator is 15 kit cells (eleven sg13g2_nand2_1, three sg13g2_nand3_1 and one sg13g2_inv_1).
 
